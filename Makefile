@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM := build/cosim/hamix_cal_cosim.so
+SPICE := $(wildcard spice/*.sp)
+BENCHES := $(wildcard benches/*.sp)
+
+.PHONY: all setup cosim sim test unit signoff clean
+
+all: setup cosim
+
+# python packages that the measurements and tests import
+setup: build/setup.stamp
+
+build/setup.stamp:
+	python3 -m pip install --quiet --disable-pip-version-check numpy==2.4.6 pytest==9.2.0
+	mkdir -p build
+	touch $@
+
+cosim: setup $(COSIM)
+
+# vlnggen names the library after the first file ending in .v
+$(COSIM): rtl/hamix_cal.sv rtl/hamix_cal_cosim.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cp rtl/hamix_cal_cosim.sv build/cosim/hamix_cal_cosim.v
+	cd build/cosim && ngspice vlnggen hamix_cal_cosim.v $(CURDIR)/rtl/hamix_cal.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# typical conversion-gain transient, outside signoff
+sim: setup $(COSIM)
+	rm -rf build/sim
+	mkdir -p build/sim/spice build/sim/benches
+	for file in $(SPICE) $(BENCHES); do \
+	  sed -e 's|$$ROOT|$(CURDIR)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' $$file > build/sim/$$file; \
+	done
+	cd build/sim/benches && ngspice -b gain.sp > gain.log 2>&1 || { tail -20 gain.log; exit 1; }
+	python3 benches/tone.py gain build/sim/benches
+
+unit: setup
+	python3 -m pytest -q tests
+
+signoff: $(COSIM)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+.include ../spice/hamix.sp
+.include board.sp
+
+* supply and reference, steady from the operating point
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 2u
+
+* rf through the balun; 1.6 mV at the source gives about 1 mV peak differential at the gates
+vrf rf_source 0 sin(0 {rf_amplitude} 433.92e6)
+rrf rf_source rf_in 50
+xbalun rf_in rfp rfn vrfcm board_balun
+
+* lo, 400 mV peak differential through 50 ohm per side
+vlop lop_source 0 sin(0 0.2 431.92e6)
+vlon lon_source 0 sin(0 -0.2 431.92e6)
+rlop lop_source lop 50
+rlon lon_source lon 50
+
+* clock through a real inverter on its own supply, outside the power figure
+xclock clock_source clk board_vdd vss board_inverter
+vboard board_vdd 0 {vdd}
+
+* baseband and port loads
+cifp ifp 0 0.5p
+cifn ifn 0 0.5p
+cdone cal_done 0 10f
+csat cal_sat 0 10f
+
+xdut vdd vss iref rfp rfn vrfcm lop lon ifp ifn clk rst_n cal_en cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 hamix

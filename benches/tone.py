@@ -1,0 +1,134 @@
+import math
+import os
+import sys
+
+import numpy
+
+RF_HZ = 433.92e6
+LO_HZ = 431.92e6
+IF_HZ = RF_HZ - LO_HZ
+WINDOW_S = 1e-6
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    names = lines[0]
+    try:
+        rows = numpy.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed row ({error})") from None
+    if rows.shape[1] != len(names):
+        raise MeasurementError(f"{path}: {rows.shape[1]} columns under {len(names)} names")
+    if not numpy.all(numpy.isfinite(rows)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def tone_amplitudes(time, signal, frequencies, window=WINDOW_S):
+    """Peak amplitude of each listed frequency, fitted together with DC over the last window.
+
+    The fit runs on the simulator's own time points, each weighted by the time it spans, so
+    uneven steps neither bias the fit nor add interpolation error.
+    """
+    stop = time[-1]
+    start = stop - window
+    if start < time[0]:
+        raise MeasurementError(f"record of {stop - time[0]:.3g} s is shorter than the {window:.3g} s window")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    inside = time >= start
+    points = time[inside]
+    samples = signal[inside]
+    edges = numpy.concatenate(([points[0]], (points[1:] + points[:-1]) / 2, [points[-1]]))
+    weights = numpy.sqrt(numpy.diff(edges))
+    columns = [numpy.ones_like(points)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * points
+        columns += [numpy.cos(phase), numpy.sin(phase)]
+    basis = numpy.stack(columns, axis=1)
+    fitted, *_ = numpy.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)
+    return [math.hypot(fitted[1 + 2 * k], fitted[2 + 2 * k]) for k in range(len(frequencies))]
+
+
+# output products fitted together so that none leaks into another
+IF_PRODUCTS = [IF_HZ, 2 * IF_HZ, 3 * IF_HZ, LO_HZ, RF_HZ, 2 * LO_HZ, LO_HZ + RF_HZ]
+
+
+def conversion(record):
+    """Gate amplitude, conversion gain and LO rejection from one gain record."""
+    for name in ("time", "if", "gate"):
+        if name not in record:
+            raise MeasurementError(f"record has no column '{name}'")
+    time = record["time"]
+    gate = tone_amplitudes(time, record["gate"], [RF_HZ, LO_HZ])[0]
+    products = tone_amplitudes(time, record["if"], IF_PRODUCTS)
+    tone, feedthrough = products[0], products[3]
+    if gate <= 0 or tone <= 0 or feedthrough <= 0:
+        raise MeasurementError("a fitted amplitude is zero")
+    return {
+        "gate_mv": 1e3 * gate,
+        "if_mv": 1e3 * tone,
+        "cg_db": 20 * math.log10(tone / gate),
+        "lo_rejection_db": 20 * math.log10(tone / feedthrough),
+    }
+
+
+def compression_point(levels, gains, reference_gain, drop_db=1.0):
+    """Input level at which the gain first falls drop_db below the reference, interpolated in log level."""
+    if len(levels) != len(gains) or len(levels) < 2:
+        raise MeasurementError("compression needs two or more levels, each with a gain")
+    pairs = sorted(zip(levels, gains))
+    compressions = [(level, reference_gain - gain) for level, gain in pairs]
+    for (level_low, drop_low), (level_high, drop_high) in zip(compressions, compressions[1:]):
+        if drop_low < drop_db <= drop_high:
+            fraction = (drop_db - drop_low) / (drop_high - drop_low)
+            return math.exp(math.log(level_low) + fraction * (math.log(level_high) - math.log(level_low)))
+    if compressions[0][1] >= drop_db:
+        raise MeasurementError(f"already {compressions[0][1]:.2f} dB compressed at the lowest level")
+    raise MeasurementError(f"only {compressions[-1][1]:.2f} dB compressed at the highest level")
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(arguments):
+    if len(arguments) < 1 or arguments[0] not in ("gain", "compression"):
+        raise MeasurementError("usage: tone.py gain|compression [run folder]")
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    if arguments[0] == "gain":
+        report(conversion(read_wrdata(os.path.join(folder, "gain.dat"))))
+        return
+    levels_path = os.path.join(folder, "compression_levels.txt")
+    if not os.path.isfile(levels_path):
+        raise MeasurementError(f"{levels_path}: no such file")
+    with open(levels_path) as handle:
+        names = handle.read().split()
+    if not names:
+        raise MeasurementError(f"{levels_path}: no level")
+    levels, gains = [], []
+    for name in names:
+        figures = conversion(read_wrdata(os.path.join(folder, f"compression_{name}.dat")))
+        levels.append(figures["gate_mv"])
+        gains.append(figures["cg_db"])
+    reference = gains[int(numpy.argmin(levels))]
+    report({"cg_small_db": reference, "ip1db_mv": compression_point(levels, gains, reference)})
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        print(f"tone.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The quad sources rise by about 180 mV at twice the LO frequency. With cascoded tails the headroom margin was 7 mV at slow_cold and negative with fast transistors, 85 C, 1.62 V and high resistors.
+     - serious
+     - Single long-channel tails, and a headroom budget that carries the LO lift at both cases.
+     - The compression bench prints the least quad VDS at the LO peak and the least pair VDS at the LO crossing at every corner.
+   * - R2
+     - The LO reaches the quad through MIM capacitors, so no DC on LOP and LON holds it static. At the operating point all four devices conduct equally, the static gain is zero and the input-referred noise is infinite.
+     - serious
+     - The noise bench is built from the leaf cells, with the quad gates held at VLOCM + 200 mV and VLOCM - 200 mV through resistors equal to the LO bias resistors. It prints the static gain beside the noise.
+     - Noise bench at every corner.
+   * - R3
+     - A comparator clock that starts on the edge of the first trial code gives no precharge before the first sampled decision, and a stale MSB moves the mean code by about 3.5 steps.
+     - serious
+     - The comparator clock starts one cycle before pass A, so every sampled decision follows a full precharge.
+     - Cal bench over 10 mismatch samples. The logic bench, not built yet, is to check a precharge before every sampled decision.
+   * - R4
+     - The quad's threshold mismatch shifts each pair's duty cycle and puts about 0.96 mV at the IF per mV of difference. Small quad devices give 6 mV sigma, and calibrating with a static quad gives about 50 mV sigma, enough to saturate a third of the passes.
+     - serious
+     - About 6 um2 per quad device, CAL_EN raised only once the LO runs, and CAL_SAT set when a pass ends at code 0 or 63.
+     - The cal bench prints the offset before trim over 10 samples.
+   * - R5
+     - CAL_DONE rose on the edge of the last code step, before the IF settles at slow_cold.
+     - minor
+     - CAL_DONE rises one clock period after the last code step.
+     - cal_time row at every corner.
+   * - R6
+     - A CAL_EN pulse shorter than a clock period could be missed, and a second rising edge restarted the search with CAL_DONE still high.
+     - minor
+     - CAL_EN is a level held until CAL_DONE, its edge is detected after the synchroniser, and a restart clears CAL_DONE.
+     - The logic bench, not built yet.
+   * - R7
+     - LO feedthrough comes from mismatch in the transconductor, so a bench without mismatch prints numerical residue.
+     - minor
+     - The stretch row is judged on 10 mismatch samples.
+     - Gain bench with samples.
+   * - R8
+     - The RF shunting budget at the quad source node allowed only 34 fF, while the drain and overlap capacitance there is 60 to 100 fF.
+     - minor
+     - The budget is 0.7 dB for about 60 fF. The schematic holds 68 fF per node with the 40 um pair, because a 20 um pair brings it to 56 fF but costs 0.4 dB of gm. Rdeg was lowered to 3.0 kOhm to recover the gain instead.
+     - Gain rows at every corner.
+   * - R9
+     - The comparator samples the IF at a nearly fixed LO phase, so LO ripple adds an offset that the input swap does not cancel, about 1 mV at three sigma.
+     - minor
+     - Carried in the after-trim budget.
+     - offset_after_trim over 10 samples.
+   * - R10
+     - Each pass ends half a step to the same side of its crossing, so a mean rounded down leaves up to 1.5 steps.
+     - minor
+     - The mean is rounded half up.
+     - offset_after_trim over 10 samples. The logic bench, not built yet, is to sweep the offset across the span.
+   * - S1
+     - A received carrier during calibration is trimmed in as offset. A carrier giving 3 mV at the gates makes a 12.4 mV tone at 2 MHz, half the clock rate, so both passes see alternating decisions and end at the same wrong code, leaving about 13 mV with CAL_DONE high and CAL_SAT low.
+     - serious
+     - A quiet RF input is a stated condition for raising CAL_EN, like the running LO. A mute switch across RFP and RFN was rejected, because the balun secondary is a few tens of ohms at 433.92 MHz and a switch that attenuates a carrier by 20 dB against it would load the gates with far more capacitance than the pair itself.
+     - Port table and datasheet state the condition. The cal bench runs with the RF quiet.
+   * - S2
+     - After one calibration CAL_DONE stays high. A second CAL_EN edge needs two or three clock periods to clear it, so a controller that reads CAL_DONE 100 ns after raising CAL_EN sees the old value and may drop CAL_EN before the search has started.
+     - minor
+     - CAL_DONE is cleared, and the code kept, whenever the synchronised CAL_EN is low. The controller must see CAL_DONE low before raising CAL_EN again.
+     - The logic bench, not built yet, is to run two calibrations in a row.

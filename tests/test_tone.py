@@ -1,0 +1,111 @@
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import tone  # noqa: E402
+
+
+def synthetic_record(if_amplitude, gate_amplitude, lo_amplitude, step=25e-12, stop=2.5e-6):
+    time = numpy.arange(0, stop, step)
+    gate = gate_amplitude * numpy.sin(2 * math.pi * tone.RF_HZ * time + 0.3)
+    signal = (
+        0.01
+        + if_amplitude * numpy.sin(2 * math.pi * tone.IF_HZ * time - 1.1)
+        + lo_amplitude * numpy.cos(2 * math.pi * tone.LO_HZ * time)
+        + 0.5 * if_amplitude * numpy.sin(2 * math.pi * (tone.LO_HZ + tone.RF_HZ) * time)
+    )
+    return {"time": time, "if": signal, "gate": gate}
+
+
+def write_record(path, record):
+    names = list(record)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(record[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_known_gain_and_rejection():
+    figures = tone.conversion(synthetic_record(4e-3, 1e-3, 40e-6))
+    assert figures["cg_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
+    assert figures["lo_rejection_db"] == pytest.approx(40.0, abs=0.05)
+    assert figures["gate_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_gain_doubles_with_if_amplitude():
+    low = tone.conversion(synthetic_record(2e-3, 1e-3, 40e-6))["cg_db"]
+    high = tone.conversion(synthetic_record(4e-3, 1e-3, 40e-6))["cg_db"]
+    assert high - low == pytest.approx(6.02, abs=0.02)
+
+
+def test_rejection_sign_follows_the_larger_tone():
+    figures = tone.conversion(synthetic_record(1e-3, 1e-3, 10e-3))
+    assert figures["lo_rejection_db"] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_irregular_time_steps():
+    record = synthetic_record(4e-3, 1e-3, 40e-6, step=10e-12)
+    keep = numpy.sort(numpy.random.default_rng(7).choice(len(record["time"]), len(record["time"]) // 2, replace=False))
+    thinned = {name: values[keep] for name, values in record.items()}
+    assert tone.conversion(thinned)["cg_db"] == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+def test_compression_point_in_either_order():
+    levels = [1.0, 30.0, 60.0, 120.0]
+    gains = [12.0, 11.8, 11.4, 10.0]
+    forward = tone.compression_point(levels, gains, 12.0)
+    backward = tone.compression_point(levels[::-1], gains[::-1], 12.0)
+    expected = math.exp(math.log(60.0) + (1.0 - 0.6) / (2.0 - 0.6) * math.log(2.0))
+    assert forward == pytest.approx(expected, rel=1e-9)
+    assert backward == pytest.approx(expected, rel=1e-9)
+
+
+def test_compression_not_reached_fails():
+    with pytest.raises(tone.MeasurementError):
+        tone.compression_point([1.0, 30.0], [12.0, 11.9], 12.0)
+
+
+def test_compression_already_past_fails():
+    with pytest.raises(tone.MeasurementError):
+        tone.compression_point([1.0, 30.0], [10.0, 9.0], 12.0)
+
+
+def test_round_trip_through_a_file(tmp_path):
+    record = synthetic_record(4e-3, 1e-3, 40e-6, step=50e-12)
+    write_record(tmp_path / "gain.dat", record)
+    read = tone.read_wrdata(str(tmp_path / "gain.dat"))
+    assert tone.conversion(read)["cg_db"] == pytest.approx(20 * math.log10(4), abs=0.02)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(tone.MeasurementError):
+        tone.read_wrdata(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_row_fails(tmp_path):
+    path = tmp_path / "gain.dat"
+    path.write_text("time if gate\n0 1 2\n1e-9 nonsense 3\n2e-9 1 2\n")
+    with pytest.raises(tone.MeasurementError):
+        tone.read_wrdata(str(path))
+
+
+def test_missing_column_fails():
+    record = synthetic_record(4e-3, 1e-3, 40e-6)
+    del record["gate"]
+    with pytest.raises(tone.MeasurementError):
+        tone.conversion(record)
+
+
+def test_short_record_fails():
+    record = synthetic_record(4e-3, 1e-3, 40e-6, stop=0.5e-6)
+    with pytest.raises(tone.MeasurementError):
+        tone.conversion(record)
+
+
+def test_command_line_fails_without_a_record(tmp_path):
+    with pytest.raises(tone.MeasurementError):
+        tone.main(["gain", str(tmp_path)])
