@@ -14,14 +14,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.quadp) v(xdut.xcore.quadn) v(xdut.xcore.tailp) v(xdut.xcore.tailn)
-shell echo 1 30 60 100 150 220 > compression_levels.txt
+echo 1 30 60 100 150 220 > compression_levels.txt
 foreach level 1 30 60 100 150 220
   let source_amplitude = 1.6e-3 * $level
   alter @vrf[sin] = [ 0 $&source_amplitude 433.92e6 ]
   tran 40p 1.5u 0 40p
   let if = v(ifp) - v(ifn)
   let gate = v(rfp) - v(rfn)
-  wrdata compression_$level.dat if gate
+  wrdata compression_{$level}.dat if gate
   if $level = 30
     let if_low = (v(ifp) + v(ifn) - abs(v(ifp) - v(ifn))) / 2
     let quad_high = (v(xdut.xcore.quadp) + v(xdut.xcore.quadn) + abs(v(xdut.xcore.quadp) - v(xdut.xcore.quadn))) / 2

@@ -77,7 +77,7 @@ The architecture review and its fixes are in doc/design_review.rst. Each design 
 
 ## Calibration
 
-CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, because a static quad has another offset and a received carrier would be trimmed in as offset. It stays high until CAL_DONE rises. CAL_DONE falls two or three clock periods after CAL_EN falls, while the code is held, and the controller must see CAL_DONE low before it raises CAL_EN again.
+CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, because a static quad has another offset and a received carrier would be trimmed in as offset, and no sooner than 20 us after the supply and IREF are up, when the DAC reference has settled. It stays high until CAL_DONE rises. CAL_DONE falls two or three clock periods after CAL_EN falls, while the code is held, and the controller must see CAL_DONE low before it raises CAL_EN again.
 
 | CLK rising edge after CAL_EN | action |
 |---|---|
