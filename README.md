@@ -14,20 +14,22 @@ hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from the schematic: the whole circuit on transistors in ngspice 45, with the calibration logic co-simulated through d_cosim and Verilator, junction areas and estimated wire loads. The run is `signoff run signoff/hamix.toml` of this commit, whose tables are left in build/signoff/hamix/spec/. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at tt.
+Every figure below comes from the schematic: the whole circuit on transistors in ngspice 45, with the calibration logic co-simulated through d_cosim and Verilator, junction areas and estimated wire loads. The run is `signoff run signoff/hamix.toml` on the sources of this commit, which leaves its tables in build/signoff/hamix/spec/. The offset before calibration and the VDS figures are read from the same run's logs. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at tt.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| conversion gain at 1 mV | at least 10 dB at tt, 8 dB at every corner | 12.47 dB | | | gain |
-| input 1 dB compression | at least 30 mV peak differential | | | | compression |
-| IF offset after calibration, 10 samples | at most 5 mV | 3.40 mV worst | | | cal |
+| conversion gain at 1 mV | at least 10 dB at tt, 8 dB at every corner | 12.47 dB | 13.65 dB | 11.12 dB | gain |
+| input 1 dB compression, peak differential at the gates | at least 30 mV | 120.5 mV | 109.8 mV | 126.6 mV | compression |
+| least quad VDS at the LO peak, 30 mV input | none | 528 mV | 256 mV | 816 mV | compression |
+| least pair VDS at the LO crossing, 30 mV input | none | 280 mV | 296 mV | 262 mV | compression |
+| IF offset after calibration, 10 samples | at most 5 mV | 0.99 mV worst | | | cal |
 | IF offset before calibration, 10 samples | none | 16.6 mV worst | | | cal |
-| calibration time | at most 5 us | 3.78 us | | | cal |
-| supply power after calibration | at most 90 uW at tt | 62.6 uW | | | cal |
+| calibration time | at most 5 us | 3.78 us | 3.78 us | 3.78 us | cal |
+| supply power after calibration | at most 90 uW at tt | 62.6 uW | 55.3 uW | 70.2 uW | cal |
 | LO rejection, 10 samples (stretch) | at least 40 dB | 23.7 dB worst | | | gain |
-| DSB input-referred noise at 2 MHz (stretch) | at most 30 nV/rtHz | 22.5 nV/rtHz | | | noise |
+| DSB input-referred noise at 2 MHz (stretch) | at most 30 nV/rtHz | 22.5 nV/rtHz | 20.3 nV/rtHz | 24.5 nV/rtHz | noise |
 
-The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase; an enable edge just after a clock edge adds up to one clock period (250 ns).
+The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase. An enable edge just after a clock edge adds up to one clock period (250 ns).
 
 ## Use
 
@@ -69,9 +71,9 @@ The architecture review and its fixes are in doc/design_review.rst. Each design 
 | LOP, LON | in | 400 mV peak differential | LO through 50 ohm per side, coupled on chip |
 | IFP, IFN | out | about VDD - 0.57 V | IF outputs, 0.5 pF each |
 | CLK | in | CMOS | 4 MHz calibration clock |
-| RST_N | in | CMOS | asynchronous reset, active low; sets the code to mid-scale |
-| CAL_EN | in | CMOS | level; its rising edge starts a calibration |
-| CAL_DONE | out | CMOS | calibration finished and code held; low whenever CAL_EN is low |
+| RST_N | in | CMOS | asynchronous reset, active low, which sets the code to mid-scale |
+| CAL_EN | in | CMOS | level whose rising edge starts a calibration |
+| CAL_DONE | out | CMOS | calibration finished and code held, low whenever CAL_EN is low |
 | CAL_SAT | out | CMOS | a pass ended at code 0 or 63 |
 | TRIM5 to TRIM0 | out | CMOS | trim code, for test |
 
@@ -81,10 +83,10 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 
 | CLK rising edge after CAL_EN | action |
 |---|---|
-| 1, 2 | two-flop synchroniser; the comparator clock starts after edge 2, one cycle before the first sampled decision |
+| 1, 2 | two-flop synchroniser, with the comparator clock started after edge 2, one cycle before the first sampled decision |
 | 3 | pass A starts at mid-scale |
-| 4 to 9 | pass A decisions, MSB first; at edge 9 SWAP is set and the code returns to mid-scale |
-| 10 to 15 | pass B decisions, each inverted; at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
+| 4 to 9 | pass A decisions, MSB first, and at edge 9 SWAP is set and the code returns to mid-scale |
+| 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
 ## Benches
