@@ -66,7 +66,7 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - A received carrier during calibration is trimmed in as offset. A carrier giving 3 mV at the gates makes a 12.4 mV tone at 2 MHz, half the clock rate, so both passes see alternating decisions and end at the same wrong code, leaving about 13 mV with CAL_DONE high and CAL_SAT low.
      - serious
      - A quiet RF input is a stated condition for raising CAL_EN, like the running LO. A mute switch across RFP and RFN was rejected, because the balun secondary is a few tens of ohms at 433.92 MHz and a switch that attenuates a carrier by 20 dB against it would load the gates with far more capacitance than the pair itself.
-     - Port table and datasheet state the condition. The cal bench runs with the RF quiet.
+     - The port table and the calibration section of the README state the condition, and the cal bench runs with the RF quiet. One cal run at tt, outside CI, with a carrier giving 3 mV peak at the gates ended at code 34 instead of 31 and left 3.7 mV, so the case holds. Its size depends on the phase of the carrier against the clock.
    * - S2
      - After one calibration CAL_DONE stays high. A second CAL_EN edge needs two or three clock periods to clear it, so a controller that reads CAL_DONE 100 ns after raising CAL_EN sees the old value and may drop CAL_EN before the search has started.
      - minor
