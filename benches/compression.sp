@@ -14,8 +14,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.quadp) v(xdut.xcore.quadn) v(xdut.xcore.tailp) v(xdut.xcore.tailn)
-echo 1 30 60 100 150 220 > compression_levels.txt
-foreach level 1 30 60 100 150 220
+set levels = ( 1 30 60 100 150 220 )
+echo $levels > compression_levels.txt
+foreach level $levels
   let source_amplitude = 1.6e-3 * $level
   alter @vrf[sin] = [ 0 $&source_amplitude 433.92e6 ]
   tran 40p 1.5u 0 40p
