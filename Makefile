@@ -34,7 +34,8 @@ sim: setup $(COSIM)
 	  sed -e 's|$$ROOT|$(CURDIR)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' $$file > build/sim/$$file; \
 	done
 	cd build/sim/benches && ngspice -b gain.sp > gain.log 2>&1 || { tail -20 gain.log; exit 1; }
-	python3 benches/tone.py gain build/sim/benches
+	grep -E '^(trim_code|if_dc_mv|if_common_v) = ' build/sim/benches/gain.log
+	python3 benches/tone.py gain build/sim/benches --nominal
 
 unit: setup
 	python3 -m pytest -q tests

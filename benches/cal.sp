@@ -6,24 +6,27 @@ hamix power-up calibration
 
 * 4 MHz clock, reset, and the enable once the lo runs
 vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
-vreset rst_n 0 pwl(0 0 200n 0 210n {vdd})
-vcal_en cal_en 0 pwl(0 0 0.6u 0 0.602u {vdd})
+* RST_N falls after time zero, because the co-simulated flops reset only on an edge
+vreset rst_n 0 pwl(0 {vdd} 10n {vdd} 20n 0 200n 0 210n {vdd})
+vcal_en cal_en 0 pwl(0 0 0.35u 0 0.352u {vdd})
 
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(cal_en) v(cal_done) v(cal_sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vdd)
-tran 40p 6u 0 40p
+tran 40p 4.6u 0 40p
 let if = v(ifp) - v(ifn)
-meas tran offset_before avg if from=0.3u to=0.6u
+meas tran offset_before avg if from=0.2u to=0.35u
 meas tran enable_time when v(cal_en)=0.9 rise=1
 meas tran done_time when v(cal_done)=0.9 rise=1
-meas tran offset_after avg if from=5.0u to=6.0u
-meas tran supply_current avg i(vdd) from=5.0u to=6.0u
-meas tran supply_voltage avg v(vdd) from=5.0u to=6.0u
+meas tran offset_after avg if from=4.2u to=4.6u
+meas tran supply_current avg i(vdd) from=4.2u to=4.6u
+meas tran supply_voltage avg v(vdd) from=4.2u to=4.6u
 let code = 32*(v(trim5) gt 0.9) + 16*(v(trim4) gt 0.9) + 8*(v(trim3) gt 0.9) + 4*(v(trim2) gt 0.9) + 2*(v(trim1) gt 0.9) + (v(trim0) gt 0.9)
-meas tran trim_code find code at=5.5u
-meas tran saturated find v(cal_sat) at=5.5u
+meas tran trim_code find code at=4.4u
+meas tran cal_sat_level find v(cal_sat) at=4.4u
 echo "trim_code = $&trim_code"
+let cal_sat = cal_sat_level gt 0.9
+echo "cal_sat = $&cal_sat"
 let offset_before_mv = 1e3 * abs(offset_before)
 let offset_after_mv = 1e3 * abs(offset_after)
 let cal_time_us = 1e6 * (done_time - enable_time)

@@ -6,7 +6,8 @@ hamix input compression
 
 * calibration idle, code held at mid-scale
 vclock clock_source 0 {vdd}
-vreset rst_n 0 pwl(0 0 200n 0 210n {vdd})
+* RST_N falls after time zero, because the co-simulated flops reset only on an edge
+vreset rst_n 0 pwl(0 {vdd} 10n {vdd} 20n 0 200n 0 210n {vdd})
 vcal_en cal_en 0 0
 
 .control

@@ -104,11 +104,18 @@ def report(figures):
 
 
 def main(arguments):
+    # a run without mismatch has no feedthrough but numerical residue, so --nominal leaves it out
+    nominal = "--nominal" in arguments
+    arguments = [argument for argument in arguments if argument != "--nominal"]
     if len(arguments) < 1 or arguments[0] not in ("gain", "compression"):
-        raise MeasurementError("usage: tone.py gain|compression [run folder]")
+        raise MeasurementError("usage: tone.py gain|compression [run folder] [--nominal]")
     folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     if arguments[0] == "gain":
-        report(conversion(read_wrdata(os.path.join(folder, "gain.dat"))))
+        figures = conversion(read_wrdata(os.path.join(folder, "gain.dat")))
+        if nominal:
+            del figures["lo_rejection_db"]
+            print("lo_rejection_db is left out: this run has no mismatch, and signoff judges it on the mismatch samples")
+        report(figures)
         return
     levels_path = os.path.join(folder, "compression_levels.txt")
     if not os.path.isfile(levels_path):

@@ -109,3 +109,11 @@ def test_short_record_fails():
 def test_command_line_fails_without_a_record(tmp_path):
     with pytest.raises(tone.MeasurementError):
         tone.main(["gain", str(tmp_path)])
+
+
+def test_nominal_run_leaves_out_the_rejection(tmp_path, capsys):
+    write_record(tmp_path / "gain.dat", synthetic_record(4e-3, 1e-3, 40e-6, step=50e-12))
+    tone.main(["gain", str(tmp_path), "--nominal"])
+    printed = capsys.readouterr().out
+    assert "cg_db = 12.04" in printed
+    assert "lo_rejection_db =" not in printed
