@@ -4,7 +4,7 @@ COSIM := build/cosim/hamix_cal_cosim.so
 SPICE := $(wildcard spice/*.sp)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all setup cosim sim test unit signoff clean
+.PHONY: all setup cosim sim test unit signoff mismatch clean
 
 all: setup cosim
 
@@ -36,6 +36,19 @@ sim: setup $(COSIM)
 	cd build/sim/benches && ngspice -b gain.sp > gain.log 2>&1 || { tail -20 gain.log; exit 1; }
 	grep -E '^(trim_code|if_dc_mv|if_common_v) = ' build/sim/benches/gain.log
 	python3 benches/tone.py gain build/sim/benches --nominal
+
+# cal bench over fixed-seed mismatch samples, outside CI; a missed row still leaves its records, and a sample without figures fails
+MISMATCH_SAMPLES := tt:40 slow_cold:20 fast_hot:20
+
+mismatch: $(COSIM)
+	mkdir -p build/mismatch
+	rm -f build/mismatch/records.csv
+	for entry in $(MISMATCH_SAMPLES); do \
+	  corner=$${entry%%:*}; samples=$${entry##*:}; \
+	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples > build/mismatch/$$corner.log 2>&1; \
+	  python3 benches/mismatch.py collect build/signoff/hamix.sim.cal/spec/cal $$corner build/mismatch/records.csv || exit 1; \
+	done
+	python3 benches/mismatch.py table build/mismatch/records.csv doc/mismatch_records.rst
 
 unit: setup
 	python3 -m pytest -q tests

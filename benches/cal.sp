@@ -31,8 +31,12 @@ let offset_before_mv = 1e3 * abs(offset_before)
 let offset_after_mv = 1e3 * abs(offset_after)
 let cal_time_us = 1e6 * (done_time - enable_time)
 let power_uw = -1e6 * supply_voltage * supply_current
+let offset_before_signed_mv = 1e3 * offset_before
+let offset_after_signed_mv = 1e3 * offset_after
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
+echo "offset_before_signed_mv = $&offset_before_signed_mv"
+echo "offset_after_signed_mv = $&offset_after_signed_mv"
 echo "cal_time_us = $&cal_time_us"
 echo "power_uw = $&power_uw"
 .endc
