@@ -13,8 +13,11 @@ vcal_en cal_en 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ifp) v(ifn) v(rfp) v(rfn)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(vrfcm)
 tran 40p 1.5u 0 40p
+meas tran vrfcm_pp pp v(vrfcm) from=0.5u to=1.5u
+let vrfcm_ripple_mv = 1e3 * vrfcm_pp
+echo "vrfcm_ripple_mv = $&vrfcm_ripple_mv"
 let if = v(ifp) - v(ifn)
 let gate = v(rfp) - v(rfn)
 wrdata gain.dat if gate

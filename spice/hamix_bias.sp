@@ -24,6 +24,9 @@ xrf_replica VRFCM VRFCM tail_cm VSS sky130_fd_pr__nfet_01v8 w=1.333 l=0.5 ad=0.3
 xtail_resistor tail_cm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 1 uA of both columns gives the tail VDS of 0.2 V
 cw_vrfcm VRFCM VSS 5f
 
+* rf common mode decoupling
+xvrfcm_decoupling VRFCM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 180 ohm at twice the LO, takes the centre-tap ripple from 11 to 1.8 mV peak-to-peak; start-up is unchanged, since the mirror charges it at three times its final current while the clamp lifts IREF
+
 * lo common mode replica
 xlo_replica VLOCM VLOCM quad_cm VSS sky130_fd_pr__nfet_01v8_lvt w=0.667 l=0.6 ad=0.193 as=0.193 pd=1.914 ps=1.914 $ quad W=10 L=0.6 scaled from 7.5 uA to 0.5 uA
 xmargin_resistor quad_cm tail_cm VSS sky130_fd_pr__res_high_po w=0.35 l=500 $ pair VDS at the LO crossing, 0.25 V at 0.5 uA; 2 um of length per mV
