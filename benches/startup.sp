@@ -48,7 +48,7 @@ echo "tail_ua = $&tail_ua"
 echo "dac_unit_na = $&dac_unit_na"
 
 * ramp
-save i(vcore) i(vsense_p) i(vsense_n) v(vbn) v(vbp) v(vbpc) v(vrfcm) v(vlocm)
+save i(vcore) i(vsense_p) i(vsense_n)
 tran 20n 40u 0 20n
 let tail = -i(vcore) + i(vsense_p) + i(vsense_n)
 let unit = (i(vsense_p) + i(vsense_n)) / 63
