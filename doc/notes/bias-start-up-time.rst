@@ -25,7 +25,7 @@ The startup bench ramps the supply and IREF from zero over 1 us with the core, t
 
 The figure is printed by ``signoff sim signoff/hamix.toml startup --corner CORNER --samples 0``. At the crossings it is 14.27 us at slow_cold with 1.98 V, 13.39 us at fast_hot with 1.62 V, and 13.93 us and 13.31 us at tt with -40 C and 85 C. Ten mismatch samples at slow_cold give 14.13 to 14.49 us. Every case meets the specification's 20 us, so the start-up was left as it is. VLOCM and VRFCM go on creeping by a few millivolts for several microseconds more, which moves neither current by 0.1%.
 
-CAL_EN may rise once the unit current has settled. Three cal runs at tt outside CI started from the ramp with CAL_EN raised 13.6 us after its end. Each was a copy of the signoff cal deck in build/, with the supply, IREF and the clock driver's supply ramped from zero over 1 us, RST_N released at 1.2 us, CAL_EN raised at 14.6 us, a 20 us record, and each measurement window moved by 14 us. Mismatch sample 2 has the largest offset before trim of the ten samples at tt.
+CAL_EN may rise once the unit current has settled. Three cal runs at tt outside CI started from the ramp with CAL_EN raised 13.6 us after its end. Each was a copy of the cal deck in build/, with the supply, IREF and the clock driver's supply ramped from zero over 1 us, RST_N released at 1.2 us, CAL_EN raised at 14.6 us, a 20 us record, and each measurement window moved by 14 us. Mismatch sample 2 has the largest offset before trim of the ten samples at tt.
 
 .. list-table::
    :header-rows: 1
