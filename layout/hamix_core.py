@@ -173,10 +173,10 @@ TAIL_W, TAIL_L, TAIL_Y = 8.0, 4.0, 2.5
 RDEG_W, RDEG_L, RDEG_Y = 1.41, 11.8, 12.305
 TAILN_Y, TAILP_Y, RFN_Y, RFP_Y = 14.0, 14.6, 15.2, 15.8
 PAIR_W, PAIR_L, PAIR_Y = 10.0, 0.5, 16.6
-QUADN_Y, QUADP_Y, LOGN_Y, LOGP_Y = 27.4, 28.0, 28.6, 29.2
+IFP_Y, QUADN_Y, QUADP_Y, IFN_Y = 27.4, 28.0, 28.6, 29.2
 QUAD_W, QUAD_L, QUAD_Y = 5.0, 0.6, 30.0
-IFP_Y, IFN_Y = 35.6, 36.2
-LOAD_W, LOAD_L, LOAD_BOTTOM = 2.85, 57.18, 37.4
+LOGN_Y, LOGP_Y, SHIELD_Y = 35.8, 36.4, 37.1
+LOAD_W, LOAD_L, LOAD_BOTTOM = 2.85, 57.18, 38.6
 TAP_X = 6.6
 VBN_Y = 1.2
 
@@ -255,8 +255,9 @@ track(TAILP_Y, west[0], max(tail_drain_x["tailp"]), "tailp")
 track(TAILN_Y, min(tail_drain_x["tailn"]), east[0], "tailn")
 
 # switching quad: qpp qpn qnp qnn qnn qnp qpn qpp on one diffusion, so that each output's
-# two devices and each lo line's four gates are centred on the row; every gate is contacted
-# on the south side, away from the outputs, so that each lo line couples to IFP and IFN alike
+# two devices and each lo line's four gates are centred on the row. The gates are contacted
+# on the north side and every source and drain on the south side, so that the lo lines run
+# beside nothing but each other and load the two sides alike.
 quad_width = 8 * (REGION + QUAD_L) + REGION
 regions, gates, _ = finger_row(-quad_width / 2, QUAD_Y, QUAD_W, QUAD_L, 8)
 quad_nets = ["IFN", "quadp", "IFP", "quadn", "IFN", "quadn", "IFP", "quadp", "IFN"]
@@ -274,9 +275,9 @@ for x, net in zip(regions, quad_nets):
         rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 for x, net in zip(gates, quad_lo):
     y = LOGP_Y if net == "LOGP" else LOGN_Y
-    gate_contact(x, QUAD_L, QUAD_Y, -1, y)
+    gate_contact(x, QUAD_L, QUAD_Y + QUAD_W, 1, y)
     via1(x, y)
-gate_implant(gates[0], gates[-1], QUAD_Y, -1)
+gate_implant(gates[0], gates[-1], QUAD_Y + QUAD_W, 1)
 quad_dummy = REGION + QUAD_L + REGION
 quad_left = -quad_width / 2 - ISLAND_GAP - quad_dummy
 dummy_island(quad_left, QUAD_Y, QUAD_W, QUAD_L, QUAD_Y - 0.335, -RING_X)
@@ -286,7 +287,7 @@ rect("lvtn", quad_left - 0.18, QUAD_Y - 0.18, -quad_left + 0.18, QUAD_Y + QUAD_W
 quadp_x = [x for x, net in zip(regions, quad_nets) if net == "quadp"]
 quadn_x = [x for x, net in zip(regions, quad_nets) if net == "quadn"]
 track(QUADP_Y, min(quadp_x), max(quadp_x), "quadp")
-track(QUADN_Y, min(quadn_x), max(quadn_x), "quadn")
+track(QUADN_Y, min(quadp_x), max(quadp_x), "quadn")
 track(LOGP_Y, gates[0], gates[-1], "LOGP")
 track(LOGN_Y, gates[0], gates[-1], "LOGN")
 
@@ -298,7 +299,11 @@ for x in (-TAP_X - RING_WIDTH, TAP_X):
     for layer in ("licon", "mcon"):
         cuts(layer, x + RING_WIDTH / 2, y1, y2, 0.17, 0.51, 0.12)
     rect("li", x, y1, x + RING_WIDTH, y2)
-    rect("met1", x, y1, x + RING_WIDTH, y2)
+    rect("met1", x, y1, x + RING_WIDTH, SHIELD_Y)
+    via1(x + RING_WIDTH / 2, SHIELD_Y)
+
+# shield between the lo lines and the loads, whose inner nodes carry part of the output
+rect("met2", -TAP_X - RING_WIDTH, SHIELD_Y - 0.25, TAP_X + RING_WIDTH, SHIELD_Y + 0.25)
 
 # loads: dummy B A B A B A A B A B A B dummy, six segments each in a serpentine, so that
 # both loads share a centroid; VDD and the outputs are at the north heads
@@ -338,7 +343,7 @@ label("met3", "VDD", 0.0, vdd_y)
 for k, y, name in ((1, IFN_Y, "IFN"), (11, IFP_Y, "IFP")):
     rect("met3", load_x[k] - 0.25, y, load_x[k] + 0.25, north_y)
     via2(load_x[k], y)
-    drains = [x for x, net in zip(regions, quad_nets) if net == name]
+    drains = [x for x, net in zip(regions, quad_nets) if net.startswith("IF")]
     track(y, min(drains + [load_x[k]]), max(drains + [load_x[k]]), name)
 for x in (load_x[0], load_x[-1]):
     toward = -RING_X if x < 0 else RING_X
