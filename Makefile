@@ -1,12 +1,14 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/hamix_cal_cosim.so
 SPICE := $(wildcard spice/*.sp)
 BENCHES := $(wildcard benches/*.sp)
+GDS := build/gds/hamix_core.gds
 
-.PHONY: all setup cosim sim test unit signoff clean
+.PHONY: all setup cosim gds plot sim test unit signoff clean
 
-all: setup cosim
+all: setup cosim gds
 
 # python packages that the measurements and tests import
 setup: build/setup.stamp
@@ -26,6 +28,17 @@ $(COSIM): rtl/hamix_cal.sv rtl/hamix_cal_cosim.sv
 	cd build/cosim && ngspice vlnggen hamix_cal_cosim.v $(CURDIR)/rtl/hamix_cal.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
+# layout of the core, drawn by a klayout.db script in the python that holds the klayout module
+gds: $(GDS)
+
+$(GDS): layout/hamix_core.py
+	$(PYTHON_EXE) layout/hamix_core.py
+
+plot: doc/layout.png
+
+doc/layout.png: $(GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # typical conversion-gain transient, outside signoff
 sim: setup $(COSIM)
 	rm -rf build/sim
@@ -39,7 +52,7 @@ sim: setup $(COSIM)
 unit: setup
 	python3 -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
