@@ -156,13 +156,12 @@ def resistor_implants(x1, y1, x2, y2):
 
 def dummy_island(x_left, y_bottom, width, length, bar_y, to_x):
     """One gate on its own diffusion, every terminal strapped to a first-metal bar run to to_x."""
-    regions, gates, x_right = finger_row(x_left, y_bottom, width, length, 1)
+    regions, gates, _ = finger_row(x_left, y_bottom, width, length, 1)
     for x in regions:
         region_strap(x, y_bottom, width, bar_y)
     gate_contact(gates[0], length, y_bottom, -1)
     gate_implant(gates[0], gates[0], y_bottom, -1)
     rect("met1", min(to_x, regions[0] - 0.115), bar_y - 0.145, max(to_x, regions[1] + 0.115), bar_y + 0.145)
-    return x_left, x_right
 
 
 # floorplan, centred on x = 0
@@ -227,17 +226,14 @@ dummy = REGION + PAIR_L + REGION
 pair_x = [-2 * island - 1.5 * ISLAND_GAP, -island - 0.5 * ISLAND_GAP, 0.5 * ISLAND_GAP, island + 1.5 * ISLAND_GAP]
 pair_rf_x = {"RFP": [], "RFN": []}
 pair_drain_x = {"quadp": [], "quadn": []}
-pair_source_x = {"tailp": [], "tailn": []}
 for x_left, side in zip(pair_x, ["p", "n", "n", "p"]):
     regions, gates, _ = finger_row(x_left, PAIR_Y, PAIR_W, PAIR_L, 2)
-    drain, source = "quad" + side, "tail" + side
     region_strap(regions[1], PAIR_Y, PAIR_W, QUADP_Y if side == "p" else QUADN_Y)
-    pair_drain_x[drain].append(regions[1])
+    pair_drain_x["quad" + side].append(regions[1])
     for x in (regions[0], regions[2]):
         y = TAILP_Y if side == "p" else TAILN_Y
         region_strap(x, PAIR_Y, PAIR_W, y)
         via1(x, y)
-        pair_source_x[source].append(x)
     gate = "RF" + side.upper()
     for x in gates:
         y = RFP_Y if gate == "RFP" else RFN_Y
@@ -259,10 +255,10 @@ track(TAILN_Y, min(tail_drain_x["tailn"]), east[0], "tailn")
 # on the north side and every source and drain on the south side, so that the lo lines run
 # beside nothing but each other and load the two sides alike.
 quad_width = 8 * (REGION + QUAD_L) + REGION
-regions, gates, _ = finger_row(-quad_width / 2, QUAD_Y, QUAD_W, QUAD_L, 8)
+quad_regions, quad_gates, _ = finger_row(-quad_width / 2, QUAD_Y, QUAD_W, QUAD_L, 8)
 quad_nets = ["IFN", "quadp", "IFP", "quadn", "IFN", "quadn", "IFP", "quadp", "IFN"]
 quad_lo = ["LOGP", "LOGN", "LOGP", "LOGN", "LOGN", "LOGP", "LOGN", "LOGP"]
-for x, net in zip(regions, quad_nets):
+for x, net in zip(quad_regions, quad_nets):
     if net.startswith("IF"):
         y = IFP_Y if net == "IFP" else IFN_Y
         region_strap(x, QUAD_Y, QUAD_W, y)
@@ -273,23 +269,22 @@ for x, net in zip(regions, quad_nets):
         drain = min(pair_drain_x[net], key=lambda pair: abs(pair - x))
         rect("met1", min(x, drain) - 0.13, y - 0.16, max(x, drain) + 0.13, y + 0.16)
         rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-for x, net in zip(gates, quad_lo):
+for x, net in zip(quad_gates, quad_lo):
     y = LOGP_Y if net == "LOGP" else LOGN_Y
     gate_contact(x, QUAD_L, QUAD_Y + QUAD_W, 1, y)
     via1(x, y)
-gate_implant(gates[0], gates[-1], QUAD_Y + QUAD_W, 1)
+gate_implant(quad_gates[0], quad_gates[-1], QUAD_Y + QUAD_W, 1)
 quad_dummy = REGION + QUAD_L + REGION
 quad_left = -quad_width / 2 - ISLAND_GAP - quad_dummy
 dummy_island(quad_left, QUAD_Y, QUAD_W, QUAD_L, QUAD_Y - 0.335, -RING_X)
 dummy_island(-quad_left - quad_dummy, QUAD_Y, QUAD_W, QUAD_L, QUAD_Y - 0.335, RING_X)
 rect("nsdm", quad_left - 0.125, QUAD_Y - 0.125, -quad_left + 0.125, QUAD_Y + QUAD_W + 0.125)
 rect("lvtn", quad_left - 0.18, QUAD_Y - 0.18, -quad_left + 0.18, QUAD_Y + QUAD_W + 0.18)
-quadp_x = [x for x, net in zip(regions, quad_nets) if net == "quadp"]
-quadn_x = [x for x, net in zip(regions, quad_nets) if net == "quadn"]
+quadp_x = [x for x, net in zip(quad_regions, quad_nets) if net == "quadp"]
 track(QUADP_Y, min(quadp_x), max(quadp_x), "quadp")
 track(QUADN_Y, min(quadp_x), max(quadp_x), "quadn")
-track(LOGP_Y, gates[0], gates[-1], "LOGP")
-track(LOGN_Y, gates[0], gates[-1], "LOGN")
+track(LOGP_Y, quad_gates[0], quad_gates[-1], "LOGP")
+track(LOGN_Y, quad_gates[0], quad_gates[-1], "LOGN")
 
 # substrate taps beside the dummies, within reach of every device of the pair and the quad
 for x in (-TAP_X - RING_WIDTH, TAP_X):
@@ -305,8 +300,8 @@ for x in (-TAP_X - RING_WIDTH, TAP_X):
 # shield between the lo lines and the loads, whose inner nodes carry part of the output
 rect("met2", -TAP_X - RING_WIDTH, SHIELD_Y - 0.25, TAP_X + RING_WIDTH, SHIELD_Y + 0.25)
 
-# loads: dummy B A B A B A A B A B A B dummy, six segments each in a serpentine, so that
-# both loads share a centroid; VDD and the outputs are at the north heads
+# loads: dummy B A B A B A A B A B A B dummy, six segments each in a serpentine, A to IFP
+# and B to IFN, so that both loads share a centroid; VDD and the outputs are at the north heads
 load_x = [(k - (LOAD_SEGMENTS - 1) / 2) * LOAD_PITCH for k in range(LOAD_SEGMENTS)]
 load_y = LOAD_BOTTOM + RESISTOR_HEAD + LOAD_L / 2
 heads = [resistor(x, load_y, LOAD_W, LOAD_L, True) for x in load_x]
@@ -343,7 +338,7 @@ label("met3", "VDD", 0.0, vdd_y)
 for k, y, name in ((1, IFN_Y, "IFN"), (11, IFP_Y, "IFP")):
     rect("met3", load_x[k] - 0.25, y, load_x[k] + 0.25, north_y)
     via2(load_x[k], y)
-    drains = [x for x, net in zip(regions, quad_nets) if net.startswith("IF")]
+    drains = [x for x, net in zip(quad_regions, quad_nets) if net.startswith("IF")]
     track(y, min(drains + [load_x[k]]), max(drains + [load_x[k]]), name)
 for x in (load_x[0], load_x[-1]):
     toward = -RING_X if x < 0 else RING_X
