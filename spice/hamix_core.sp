@@ -5,7 +5,7 @@ xmp quadp RFP tailp VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=11.6 p
 xmn quadn RFN tailn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=11.6 pd=41.16 ps=82.32 $ as xmp, its islands inside those of xmp
 
 * tail sinks
-xtp tailp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 15 uA down to 0.2 V VDS, long channel for output resistance far above Rdeg/2; 8 um fingers like the bias reference, which a narrower finger tracks 7% low; each finger at an outer island end
+xtp tailp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 15 uA down to 0.2 V VDS, long channel for output resistance far above Rdeg/2; 8 um fingers track the 9.4 um bias reference, where 4 um fingers ran 7% low; one finger on each outer island
 xtn tailn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=2.32 pd=33.16 ps=16.58 $ as xtp, its two fingers on the middle island
 
 * degeneration
