@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/hamix_cal_cosim.so
 SPICE := $(wildcard spice/*.sp)
