@@ -28,6 +28,7 @@ vcode_high code_high 0 {vdd}
 vcode_low code_low 0 0
 vcompare_clock compare_clock 0 0
 vswap swap 0 0
+vreset rst_n 0 0
 
 * baseband loads
 cifp ifp 0 0.5p
@@ -36,7 +37,7 @@ cifn ifn 0 0.5p
 xbias vdd vss iref vbn vbp vbpc vrfcm vlocm hamix_bias
 xcore vdd vss rfp rfn logp logn ifp ifn vbn hamix_core
 xtrimdac vdd vss vbp vbpc ifp ifn code_low code_low code_low code_low code_low code_high hamix_trimdac
-xcomp vdd vss ifp ifn compare_clock swap compare hamix_comp
+xcomp vdd vss ifp ifn compare_clock swap rst_n compare hamix_comp
 
 .control
 set num_threads=1

@@ -1,0 +1,136 @@
+hamix comparator offset in both swap states and decision time
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.option klu reltol=1e-4
+.include ../spice/hamix_comp.sp
+.include board.sp
+
+* supply
+vdd vdd 0 {vdd}
+vss vss 0 0
+vboard board_vdd 0 {vdd}
+
+* if nodes as the core drives them: its loads and current, and the baseband load
+xrlp vdd inp vss sky130_fd_pr__res_high_po w=2 l=244.8
+xrln vdd inn vss sky130_fd_pr__res_high_po w=2 l=244.8
+isinkp inp 0 14.4u
+isinkn inn 0 14.4u
+itoggle inn inp pulse(0 0 230n 1n 1n 249n 500n)
+cinp inp 0 0.5p
+cinn inn 0 0.5p
+
+* clock, swap and reset through logic-sized drivers
+* The comparator evaluates while clk is high, from 100 ns, 350 ns and 600 ns.
+vclock clock_source 0 pulse({vdd} 0 100n 0.5n 0.5n 124.5n 250n)
+xclock clock_source clk board_vdd vss board_inverter
+vswap swap_source 0 {vdd}
+xswap swap_source swap board_vdd vss board_inverter
+vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+xreset reset_source rst_n board_vdd vss board_inverter
+
+* logic input
+xlogic_p logic out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlogic_n logic out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+cw_out out 0 5f
+
+xdut vdd vss inp inn clk swap rst_n out hamix_comp
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(clk) v(out) v(vdd)
+set sink = 14.4e-6
+set load = 40e3
+set overdrive = 0.1e-3
+
+op
+let supply_level = v(vdd)
+set supply = "$&supply_level"
+destroy all
+
+* binary search of the threshold, judged at the third decision
+foreach state 0 1
+  if $state = 0
+    alter vswap dc = $supply
+  else
+    alter vswap dc = 0
+  end
+  alter @itoggle[pulse] = [ 0 0 230n 1n 1n 249n 500n ]
+  set lower = -40e-3
+  set upper = 40e-3
+  set found_lower = 0
+  set found_upper = 0
+  repeat 12
+    let middle = ($lower + $upper) / 2
+    let offset_current = middle / $load / 2
+    let current_p = $sink - offset_current
+    let current_n = $sink + offset_current
+    alter isinkp dc = $&current_p
+    alter isinkn dc = $&current_n
+    tran 0.5n 725n
+    let difference = v(inp) - v(inn)
+    let out_level = v(out) - 0.5 * v(vdd)
+    meas tran input avg difference from=560n to=598n
+    meas tran decision find out_level at=720n
+    let called_high = decision gt 0
+    if $state = 1
+      let called_high = 1 - called_high
+    end
+    if called_high
+      set upper = "$&middle"
+      set input_upper = "$&input"
+      set found_upper = 1
+    else
+      set lower = "$&middle"
+      set input_lower = "$&input"
+      set found_lower = 1
+    end
+    destroy all
+  end
+  if $found_lower = 0 or $found_upper = 0
+    echo "comparator threshold outside the search range in swap state $state"
+    quit 1
+  end
+  let threshold = ($input_lower + $input_upper) / 2
+  set threshold_{$state} = "$&threshold"
+  set centre_{$state} = "$&middle"
+end
+
+* decision time, with the input stepped across each threshold by the overdrive every cycle
+* The first decision sets the cleared latch, the second clears it and the third sets it again.
+foreach state 0 1
+  if $state = 0
+    alter vswap dc = $supply
+    let centre = $centre_0
+    let step_current = $overdrive / $load / 2
+  else
+    alter vswap dc = 0
+    let centre = $centre_1
+    let step_current = -$overdrive / $load / 2
+  end
+  let offset_current = centre / $load / 2
+  let current_p = $sink - offset_current
+  let current_n = $sink + offset_current
+  alter isinkp dc = $&current_p
+  alter isinkn dc = $&current_n
+  let toggle_high = step_current
+  let toggle_low = -step_current
+  alter @itoggle[pulse] = [ $&toggle_high $&toggle_low 230n 1n 1n 249n 500n ]
+  tran 0.5n 725n
+  let half = 0.5 * v(vdd)[0]
+  meas tran fall_delay trig v(clk) val=$&half rise=2 targ v(out) val=$&half fall=1
+  meas tran rise_delay trig v(clk) val=$&half rise=3 targ v(out) val=$&half rise=2
+  let delay = (fall_delay + rise_delay + abs(fall_delay - rise_delay)) / 2
+  set delay_{$state} = "$&delay"
+  destroy all
+end
+
+let offset_swap_low_mv = 1e3 * $threshold_0
+let offset_swap_high_mv = 1e3 * $threshold_1
+let swap_residual_mv = 1e3 * abs($threshold_0 + $threshold_1) / 2
+let decision_ns = 1e9 * ($delay_0 + $delay_1 + abs($delay_0 - $delay_1)) / 2
+echo "offset_swap_low_mv = $&offset_swap_low_mv"
+echo "offset_swap_high_mv = $&offset_swap_high_mv"
+echo "swap_residual_mv = $&swap_residual_mv"
+echo "decision_ns = $&decision_ns"
+.endc
+.end
