@@ -4,7 +4,14 @@ COSIM := build/cosim/hamix_cal_cosim.so
 SPICE := $(wildcard spice/*.sp)
 BENCHES := $(wildcard benches/*.sp)
 
-.PHONY: all setup cosim sim test unit signoff clean
+# block benches at the corner crossings, outside CI
+CROSSINGS := crossings/hamix_crossings.toml
+CROSSING_BENCHES = comp trimdac
+CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low,ss_85c_1v62_res_high,ss_85c_1v62_res_low
+CROSSING_SAMPLES_comp = 4
+CROSSING_SAMPLES_trimdac = 4
+
+.PHONY: all setup cosim sim test unit signoff crossings clean
 
 all: setup cosim
 
@@ -43,6 +50,16 @@ signoff: $(COSIM)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
+
+# each bench once at every crossing, with mismatch where CROSSING_SAMPLES_bench is set; logs in build/crossings
+crossings: $(COSIM)
+	@mkdir -p build/crossings
+	@status=0; \
+	$(foreach bench,$(CROSSING_BENCHES),\
+	  signoff sim $(CROSSINGS) $(bench) --corner $(CROSSING_CORNERS) --samples $(or $(CROSSING_SAMPLES_$(bench)),0) \
+	    --out build/crossings/$(bench) > build/crossings/$(bench).log 2>&1 || status=1; \
+	  cat build/crossings/$(bench).log;) \
+	exit $$status
 
 clean:
 	rm -rf build

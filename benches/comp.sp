@@ -1,7 +1,7 @@
 hamix comparator offset in both swap states and decision time
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.option klu reltol=1e-4
+.option klu reltol=1e-5
 .include ../spice/hamix_comp.sp
 .include board.sp
 
@@ -47,7 +47,7 @@ let supply_level = v(vdd)
 set supply = "$&supply_level"
 destroy all
 
-* binary search of the threshold, judged at the third decision
+* binary search of the threshold, judged at the second decision, which follows a full cycle as in a calibration
 foreach state 0 1
   if $state = 0
     alter vswap dc = $supply
@@ -66,11 +66,11 @@ foreach state 0 1
     let current_n = $sink + offset_current
     alter isinkp dc = $&current_p
     alter isinkn dc = $&current_n
-    tran 0.5n 725n
+    tran 0.5n 475n
     let difference = v(inp) - v(inn)
     let out_level = v(out) - 0.5 * v(vdd)
-    meas tran input avg difference from=560n to=598n
-    meas tran decision find out_level at=720n
+    meas tran input avg difference from=310n to=348n
+    meas tran decision find out_level at=470n
     let called_high = decision gt 0
     if $state = 1
       let called_high = 1 - called_high

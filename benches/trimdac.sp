@@ -1,7 +1,7 @@
 hamix trim DAC step, span and step error over all codes
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.option klu
+.option klu reltol=1e-6
 .include ../spice/hamix_bias.sp
 .include ../spice/hamix_trimdac.sp
 
