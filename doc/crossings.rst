@@ -1,0 +1,139 @@
+Corner crossings
+================
+
+The three sign-off corners move process, supply, temperature and the passives together. The specification's ranges also allow their crossings, where the IF common mode, the headroom and the trim span reach values that no sign-off corner shows. Each block bench is therefore run once at five crossings, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - ff_85c_1v62_res_high
+     - ff
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_85c_1v62_res_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_m40c_1v62_res_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ss_85c_1v62_res_high
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_85c_1v62_res_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+
+Running
+-------
+
+``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses.
+
+The corner list replaces the corners of every row, so a row that bounds the typical corner alone is judged at the crossings too. Such a row (trimdac_span) is printed there and does not apply.
+
+Comparator
+----------
+
+Four mismatch samples at each corner. The offsets are the input differences at which the decision changes, with SWAP low and high. The residual is the magnitude of half their sum, which is what the two-pass calibration leaves. The decision time is from the clock edge to the output at 0.1 mV past the threshold. Both rows are met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IF common mode
+     - offset, SWAP low
+     - offset, SWAP high
+     - swap residual
+     - decision
+   * - ff_85c_1v62_res_high
+     - 0.939 V
+     - -8.43 to 1.75 mV
+     - -1.78 to 8.43 mV
+     - 0.024 mV
+     - 6.4 ns
+   * - ff_85c_1v62_res_low
+     - 1.110 V
+     - -8.61 to 1.46 mV
+     - -1.49 to 8.61 mV
+     - 0.016 mV
+     - 5.9 ns
+   * - ss_m40c_1v62_res_low
+     - 1.146 V
+     - -8.42 to 1.54 mV
+     - -1.64 to 8.42 mV
+     - 0.068 mV
+     - 7.3 ns
+   * - ss_85c_1v62_res_high
+     - 0.947 V
+     - -8.37 to 1.66 mV
+     - -1.74 to 8.36 mV
+     - 0.045 mV
+     - 9.5 ns
+   * - ss_85c_1v62_res_low
+     - 1.116 V
+     - -8.48 to 1.46 mV
+     - -1.50 to 8.47 mV
+     - 0.030 mV
+     - 8.6 ns
+
+The residual and decision columns give the worst of the four samples, against the rows' 0.75 mV and 25 ns.
+
+Trim DAC
+--------
+
+The figures are without mismatch, except one column that gives the worst of four mismatch samples. The step is the mean LSB at the differential IF, the span half the differential shift from code 0 to code 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step
+     - span
+     - step error
+     - step error, 4 samples
+     - INL
+   * - ff_85c_1v62_res_high
+     - 1.837 mV
+     - 57.88 mV
+     - 0.0004 LSB
+     - 0.113 LSB
+     - 0.0004 LSB
+   * - ff_85c_1v62_res_low
+     - 1.389 mV
+     - 43.74 mV
+     - 0.013 LSB
+     - 0.111 LSB
+     - 0.013 LSB
+   * - ss_m40c_1v62_res_low
+     - 1.289 mV
+     - 40.60 mV
+     - 0.0003 LSB
+     - 0.153 LSB
+     - 0.0002 LSB
+   * - ss_85c_1v62_res_high
+     - 1.797 mV
+     - 56.60 mV
+     - 0.0014 LSB
+     - 0.109 LSB
+     - 0.0013 LSB
+   * - ss_85c_1v62_res_low
+     - 1.359 mV
+     - 42.82 mV
+     - 0.0015 LSB
+     - 0.107 LSB
+     - 0.0010 LSB
+
+The step error row (at most 0.5 LSB) is met at every crossing. The span row at every corner (at least 40.8 mV) is missed at ss_m40c_1v62_res_low with 40.60 mV, and with 39.90 to 41.05 mV over its four samples. The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 40.6 to 57.9 mV, or -15% to +21% of the specification's 48 mV, against the 15% that the architecture expects. At low resistors and -40 C the span still holds three sigma of mixer and comparator offset (about 20 mV) twice over. At ff, 85 C, 1.62 V with high resistors the step is 1.84 mV, so the one step that the after-trim offset budget allows for grows from 1.52 mV to 1.84 mV there.
