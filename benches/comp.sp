@@ -15,9 +15,11 @@ xrlp vdd inp vss sky130_fd_pr__res_high_po w=2 l=244.8
 xrln vdd inn vss sky130_fd_pr__res_high_po w=2 l=244.8
 isinkp inp 0 14.4u
 isinkn inn 0 14.4u
-itoggle inn inp pulse(0 0 230n 1n 1n 249n 500n)
 cinp inp 0 0.5p
 cinn inn 0 0.5p
+
+* input steps for the decision time, idle during the search
+itoggle inn inp pulse(0 0 230n 1n 1n 249n 500n)
 
 * clock, swap and reset through logic-sized drivers
 * The comparator evaluates while clk is high, from 100 ns, 350 ns and 600 ns.
@@ -44,7 +46,9 @@ set overdrive = 0.1e-3
 
 op
 let supply_level = v(vdd)
+let common_mode_v = (v(inp) + v(inn)) / 2
 set supply = "$&supply_level"
+echo "common_mode_v = $&common_mode_v"
 destroy all
 
 * binary search of the threshold, judged at the second decision, which follows a full cycle as in a calibration
