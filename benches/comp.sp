@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vboard board_vdd 0 {vdd}
 
-* if nodes as the core drives them: its loads and current, and the baseband load
+* if nodes as the core drives them: its loads, its 15 uA less the DAC's 0.6 uA at mid-scale, and the baseband load
 xrlp vdd inp vss sky130_fd_pr__res_high_po w=2 l=244.8
 xrln vdd inn vss sky130_fd_pr__res_high_po w=2 l=244.8
 isinkp inp 0 14.4u
