@@ -10,7 +10,7 @@ The input swap routes IFP and IFN to the pair's gates in one order or the other.
 
 The input pair (W = 2 um, L = 1 um) sets the offset, about 5 mV sigma. The tail (W = 0.42 um, L = 4 um) is weak on purpose. The pair's sources then fall over several nanoseconds, so the kickback current through the swap gates is small and averaged over the integration, and the part of the offset that does not change sign with SWAP stays below 0.14 mV. Each latch output drives one minimum inverter, so that the load on the latch does not depend on the held decision, and a second inverter drives the NAND SR latch.
 
-The SR latch holds the decision through the precharge that begins at the clock edge where the logic samples it. RST_N low forces it to q low, so it leaves power-up in a known state (see the note on the comparator latch start).
+The SR latch holds the decision through the precharge that begins at the clock edge where the logic samples it. While RST_N is low it holds the latch at q low, so the latch leaves power-up in a known state. RST_N is buffered by two minimum inverters, as CLK and SWAP are (see the note on the comparator latch start).
 
 Ports
 -----
