@@ -40,7 +40,7 @@ The three sign-off corners move process, supply, temperature and the passives to
 Running
 -------
 
-``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses.
+``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses. The tables below were made by ``make crossings`` on the sources of this commit, in about 6 CPU-minutes.
 
 The corner list replaces the corners of every row, so a row that bounds the typical corner alone is judged at the crossings too. Such a row (trimdac_span) is printed there and does not apply.
 
