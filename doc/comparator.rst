@@ -43,7 +43,7 @@ Ports
 Testbench
 ---------
 
-benches/comp.sp drives each input as the core does: a res_high_po load of 40 kOhm from VDD, a sink of the core's 14.4 uA and the 0.5 pF baseband load, so that the common mode follows the corner. CLK, SWAP and RST_N come through logic-sized inverters, the clock at 4 MHz, and OUT drives a logic-sized inverter and 5 fF. For each SWAP state a binary search of 12 trials over +/-40 mV finds the threshold. Each trial is a transient of two decisions, judged at the second, and the threshold is the input difference measured at the pins. A last run in each state steps the input 0.1 mV to either side of the threshold every cycle and times the output from the clock edge. The bench runs at reltol = 1e-5 (see the note on the comparator bench tolerance).
+benches/comp.sp drives each input as the core does: a res_high_po load of 40 kOhm from VDD, a sink of 14.4 uA (the core's current less the DAC's at mid-scale) and the 0.5 pF baseband load, so that the common mode follows the corner. CLK, SWAP and RST_N come through logic-sized inverters, the clock at 4 MHz, and OUT drives a logic-sized inverter and 5 fF. For each SWAP state a binary search of 12 trials over +/-40 mV finds the threshold. Each trial is a transient of two decisions, judged at the second, and the threshold is the input difference measured at the pins. A last run in each state steps the input 0.1 mV to either side of the threshold every cycle and times the output from the clock edge. The bench runs at reltol = 1e-5 (see the note on the comparator bench tolerance).
 
 .. list-table::
    :header-rows: 1

@@ -24,6 +24,6 @@ Four replacements were tried with the first version of the comparator bench, ove
      - 0.01 to 0.14 mV
      - up to 0.03 mV
 
-The nfet_01v8_lvt half does not help where it is needed: at slow_cold its threshold with body effect is 0.83 V against 0.62 V of VGS, so it only adds capacitance there. The swap is now four pfet_01v8_lvt of W = 4 um, L = 0.35 um. With the bulk at VDD their threshold at slow_cold is 0.69 V, and each conducts at 3.8 kOhm at 0.997 V. The lowest IF common mode, about 0.95 V at ff, 85 C, 1.62 V with high resistors, is at a fast corner, where the threshold is lower still.
+The nfet_01v8_lvt half does not help where it is needed. At slow_cold its threshold with body effect is 0.83 V against 0.62 V of VGS, so there it only adds capacitance. The swap is now four pfet_01v8_lvt of W = 4 um, L = 0.35 um. With the bulk at VDD their threshold at slow_cold is 0.69 V, and each conducts at 3.8 kOhm at 0.997 V. The lowest IF common mode, about 0.95 V at ff, 85 C, 1.62 V with high resistors, is at a fast corner, where the threshold is lower still.
 
 Over 10 samples the residual is now at most 0.034 mV at tt, 0.14 mV at slow_cold and 0.022 mV at fast_hot, and at most 0.07 mV at the crossings. The comparator's offset sigma is about 5.1 mV, and its input capacitance in precharge at tt rose from 26 fF to 34 fF. The calibration bench with 10 mismatch samples left 0.25 to 1.26 mV after trim at slow_cold and 0.28 to 0.98 mV at fast_hot.
