@@ -6,7 +6,14 @@ SPICE := $(wildcard spice/*.sp)
 BENCHES := $(wildcard benches/*.sp)
 GDS := build/gds/hamix_core.gds
 
-.PHONY: all setup cosim gds plot sim test unit signoff mismatch clean
+# block benches at the corner crossings, outside CI
+CROSSINGS := crossings/hamix_crossings.toml
+CROSSING_BENCHES = bias core comp trimdac compression
+CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low,ss_85c_1v62_res_high,ss_85c_1v62_res_low
+CROSSING_SAMPLES_comp = 4
+CROSSING_SAMPLES_trimdac = 4
+
+.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings clean
 
 all: setup cosim gds
 
@@ -53,7 +60,7 @@ sim: setup $(COSIM)
 # cal bench over fixed-seed mismatch samples, outside CI; a missed row still leaves its records, and a sample without figures fails
 MISMATCH_SAMPLES := tt:40 slow_cold:20 fast_hot:20
 
-mismatch: $(COSIM)
+mismatch: $(COSIM) $(GDS)
 	mkdir -p build/mismatch
 	rm -f build/mismatch/records.csv
 	for entry in $(MISMATCH_SAMPLES); do \
@@ -70,6 +77,16 @@ signoff: $(COSIM) $(GDS)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
+
+# each bench once at every crossing, with mismatch where CROSSING_SAMPLES_bench is set; logs in build/crossings
+crossings: $(COSIM) $(GDS)
+	@mkdir -p build/crossings
+	@status=0; \
+	$(foreach bench,$(CROSSING_BENCHES),\
+	  signoff sim $(CROSSINGS) $(bench) --corner $(CROSSING_CORNERS) --samples $(or $(CROSSING_SAMPLES_$(bench)),0) \
+	    --out build/crossings/$(bench) > build/crossings/$(bench).log 2>&1 || status=1; \
+	  cat build/crossings/$(bench).log;) \
+	exit $$status
 
 clean:
 	rm -rf build
