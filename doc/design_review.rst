@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. No limit of the specification was eased.
+The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,38 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - minor
      - CAL_DONE is cleared, and the code kept, whenever the synchronised CAL_EN is low. The controller must see CAL_DONE low before raising CAL_EN again.
      - The logic bench, not built yet, is to run two calibrations in a row.
+   * - T1
+     - At slow_cold the IF common mode is 0.997 V. The comparator's swap gates then barely conduct (the nfet halves are off and the pfet halves subthreshold, about 110 kOhm against 4 kOhm at tt), and their mismatch turns the pair's kickback into an offset that SWAP does not cancel. The cal bench with 6 mismatch samples at slow_cold left 2.0 to 11.7 mV after trim, 2 of them above 5 mV.
+     - serious
+     - The swap is four pfet_01v8_lvt gates (W 4 um, L 0.35 um) with no nfet halves, whose 0.69 V threshold leaves 0.3 V of overdrive at the lowest IF common mode (3.8 kOhm at slow_cold). The offset stays near 5.1 mV sigma.
+     - comp_swap_residual (at most 0.75 mV over 10 samples at every corner; 0.14 mV worst at slow_cold in the comparator bench), offset_after_trim_corners (10 samples at slow_cold and fast_hot), and the comparator at the five crossings in the corner crossings document.
+   * - T2
+     - The gain and compression benches ran at trim code 0, not mid-scale. The co-simulated asynchronous reset never fired, because RST_N started low with CLK static, so the flops kept Verilator's initial zero. The IF held -47 mV of DC at tt and the VDS margins were read 24 mV off.
+     - serious
+     - Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, so the reset sees a falling edge. The gain bench prints its trim code, whether the code moved during the record, and the IF DC level. Power-up with RST_N low from time zero joins the reset test of the logic.
+     - Gain bench (trim_code = 32, if_dc_mv near +0.6 mV, the half step of code 32). The logic's reset test is not built yet and is listed in the pending list.
+   * - T3
+     - The bias settles through large gate loads on 0.5 to 2 uA nodes, and no bench showed its start-up from a ramp.
+     - moderate
+     - A start-up bench with the real loads. The DAC unit current settles last, 13.5 to 14.3 us after a 1 us ramp at every corner, at the supply and temperature crossings and over 10 mismatch samples at slow_cold, so the bias was left as it is. A calibration started from the ramp at tt ends at the same code as from the operating point.
+     - startup row at every corner; three cal runs from the ramp at tt outside CI, in the note on the bias start-up time.
+   * - T4
+     - The power row excludes the logic, whose co-simulation draws no supply current while CLK runs on after calibration.
+     - minor
+     - Stated beside the power figure. CLK may stop after CAL_DONE: the code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low. The logic's own power at 4 MHz is to come from the OpenROAD flow.
+     - power row (transistors only); the flow and the logic bench's stopped-clock case are not built yet and are listed in the pending list.
+   * - T5
+     - VRFCM, the balun centre tap and a cascode gate, had 5 fF and about 70 kOhm behind it, and carried 10.9 mV peak-to-peak at twice the LO frequency during the gain run at tt.
+     - minor
+     - 1 pF MIM capacitor from VRFCM to VSS in the bias. The ripple is 1.7 to 2.2 mV at the three corners, the gain rises by 0.02 to 0.05 dB, the worst LO rejection over the tt samples on the schematic rose from 23.7 to 27.9 dB, start-up is unchanged, and the least pair VDS at the LO crossing falls by 2.4 to 3.4 mV.
+     - vrfcm_ripple project row (at most 3 mV) and the gain rows.
+   * - T6
+     - The comparator's SR latch started with q = qb (0.83 V at tt) at every operating point and drew 31 uA of crowbar current until its first decision, which never came in the gain bench. The offset before trim is read at code 32, which itself adds half a step. A gain run without mismatch printed 117 dB of LO rejection, which is numerical residue.
+     - minor
+     - RST_N, buffered by two inverters, clears the SR latch to q low, and the idle comparator draws 0.7 nA. The half step is stated wherever the offset before trim is reported. ``make sim`` leaves the LO rejection out and says why, and the README gives it only from the mismatch samples.
+     - comparator bench, which starts from the cleared latch; the offset record over mismatch.
+   * - T7
+     - (gm + gmb) Rdeg/2 is about 0.6, so the gain follows the pair's gm at about 0.6 of full sensitivity and spreads 2.5 dB over the corners.
+     - note
+     - A fair trade against headroom: stronger degeneration would need a larger load for the same gain, and the load drop is already at the headroom budget. The gain equation with its measured terms is in the README's design section, for the model.
+     - The model's agreement row, when the model is built.
