@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The three sign-off corners move process, supply, temperature and the passives together. The specification's ranges also allow their crossings, where the IF common mode, the headroom and the trim span reach values that no sign-off corner shows. Each block bench is therefore run once at five crossings, outside CI.
+The three sign-off corners move process, supply, temperature and the passives together. The specification's ranges also allow their crossings, where the IF common mode, the headroom and the trim span reach values that no sign-off corner shows. Each block bench (bias, core, comparator and trim DAC) and the compression bench of the whole mixer are therefore run once at five crossings, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The three sign-off corners move process, supply, temperature and the passives to
 Running
 -------
 
-``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses. The tables below were made by ``make crossings`` on the sources of this commit, in about 6 CPU-minutes.
+``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses. The tables below were made by ``make crossings`` on the sources of this commit, in about 5 minutes on 8 cores. The core is the extracted layout in every bench that holds it, as in sign-off.
 
 The corner list replaces the corners of every row, so a row that bounds the typical corner alone is judged at the crossings too. Such a row (trimdac_span) is printed there and does not apply.
 
@@ -109,31 +109,162 @@ The figures are without mismatch, except one column that gives the worst of four
      - 1.837 mV
      - 57.88 mV
      - 0.0004 LSB
-     - 0.113 LSB
+     - 0.247 LSB
      - 0.0004 LSB
    * - ff_85c_1v62_res_low
      - 1.389 mV
      - 43.74 mV
      - 0.013 LSB
-     - 0.111 LSB
+     - 0.245 LSB
      - 0.013 LSB
    * - ss_m40c_1v62_res_low
      - 1.289 mV
      - 40.60 mV
      - 0.0003 LSB
-     - 0.153 LSB
+     - 0.336 LSB
      - 0.0002 LSB
    * - ss_85c_1v62_res_high
      - 1.797 mV
      - 56.60 mV
      - 0.0014 LSB
-     - 0.109 LSB
+     - 0.240 LSB
      - 0.0013 LSB
    * - ss_85c_1v62_res_low
      - 1.359 mV
      - 42.82 mV
      - 0.0015 LSB
-     - 0.107 LSB
+     - 0.237 LSB
      - 0.0010 LSB
 
-The step error row (at most 0.5 LSB) is met at every crossing. The span row at every corner (at least 40.8 mV) is missed at ss_m40c_1v62_res_low with 40.60 mV, and with 39.90 to 41.05 mV over its four samples. The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 40.6 to 57.9 mV, or -15% to +21% of the specification's 48 mV, against the 15% that the architecture expects. At low resistors and -40 C the span still holds three sigma of mixer and comparator offset (about 20 mV) twice over. At ff, 85 C, 1.62 V with high resistors the step is 1.84 mV, so the one step that the after-trim offset budget allows for grows from 1.52 mV to 1.84 mV there.
+The step error row (at most 0.5 LSB) is met at every crossing. The span row at every corner (at least 40.8 mV) is missed at ss_m40c_1v62_res_low with 40.60 mV, and with 40.40 to 40.96 mV over its four samples. The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 40.6 to 57.9 mV, or -15% to +21% of the specification's 48 mV, against the 15% that the architecture expects. At low resistors and -40 C the span still holds the worst mixer offset before trim and the worst comparator threshold of the mismatch records (16.5 mV and 10.1 mV) with 14 mV to spare. The case is listed in the pending list. At ff, 85 C, 1.62 V with high resistors the step is 1.84 mV, so the one step that the after-trim offset budget allows for grows from 1.52 mV to 1.84 mV there.
+
+Bias
+----
+
+The bias bench gives the operating point with the core, the trim DAC and the LO network as loads, without mismatch. The DAC unit row (19.16 to 19.94 nA) is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tail
+     - DAC unit
+     - bias current
+     - VRFCM
+     - VLOCM
+     - VBP
+     - VBPC
+     - IF common mode
+   * - ff_85c_1v62_res_high
+     - 15.28 uA
+     - 19.44 nA
+     - 4.55 uA
+     - 0.854 V
+     - 1.110 V
+     - 0.686 V
+     - 0.416 V
+     - 0.929 V
+   * - ff_85c_1v62_res_low
+     - 15.37 uA
+     - 19.63 nA
+     - 4.64 uA
+     - 0.789 V
+     - 0.970 V
+     - 0.685 V
+     - 0.498 V
+     - 1.099 V
+   * - ss_m40c_1v62_res_low
+     - 14.83 uA
+     - 19.59 nA
+     - 4.59 uA
+     - 0.887 V
+     - 1.041 V
+     - 0.447 V
+     - 0.296 V
+     - 1.151 V
+   * - ss_85c_1v62_res_high
+     - 15.21 uA
+     - 19.23 nA
+     - 4.53 uA
+     - 0.876 V
+     - 1.128 V
+     - 0.665 V
+     - 0.421 V
+     - 0.937 V
+   * - ss_85c_1v62_res_low
+     - 15.45 uA
+     - 19.43 nA
+     - 4.64 uA
+     - 0.819 V
+     - 1.004 V
+     - 0.663 V
+     - 0.493 V
+     - 1.100 V
+
+Core
+----
+
+The core bench gives the conversion gain of the extracted core alone, with the bias block, the LO network and the balun, without mismatch. The core's own row (core_cg, at least 8 dB) belongs to the core's configuration and is not judged by this target, but every crossing holds it with 3 dB to spare. The LO rejection here has no mismatch and shows the layout's own imbalance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - conversion gain
+     - LO rejection, no mismatch
+   * - ff_85c_1v62_res_high
+     - 12.19 dB
+     - 50.8 dB
+   * - ff_85c_1v62_res_low
+     - 11.23 dB
+     - 49.9 dB
+   * - ss_m40c_1v62_res_low
+     - 12.55 dB
+     - 51.1 dB
+   * - ss_85c_1v62_res_high
+     - 12.16 dB
+     - 51.3 dB
+   * - ss_85c_1v62_res_low
+     - 11.09 dB
+     - 50.3 dB
+
+Compression
+-----------
+
+The compression bench runs the whole mixer at six input levels, without mismatch, and prints the least quad VDS at the LO peak and the least pair VDS at the LO crossing at 30 mV input. The ip1db row (at least 30 mV) is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain at 1 mV
+     - input 1 dB compression
+     - least quad VDS
+     - least pair VDS
+   * - ff_85c_1v62_res_high
+     - 12.24 dB
+     - 94.1 mV
+     - 160 mV
+     - 324 mV
+   * - ff_85c_1v62_res_low
+     - 11.17 dB
+     - 121.9 mV
+     - 462 mV
+     - 259 mV
+   * - ss_m40c_1v62_res_low
+     - 12.49 dB
+     - 100.8 mV
+     - 540 mV
+     - 235 mV
+   * - ss_85c_1v62_res_high
+     - 12.15 dB
+     - 106.1 mV
+     - 198 mV
+     - 310 mV
+   * - ss_85c_1v62_res_low
+     - 11.02 dB
+     - 122.8 mV
+     - 481 mV
+     - 251 mV
+
+Fast transistors at 85 C and 1.62 V with high resistors is the headroom case of the architecture, with the largest load drop and the lowest IF common mode (0.93 V). There the quad keeps 160 mV at the LO peak with 30 mV input, below the 200 mV floor of the architecture's headroom table, and the pair keeps 324 mV at the LO crossing, far above its floor. The quad still switches and the input compresses by 1 dB only at 94 mV, three times the specification's 30 mV, so no change was made. The smallest pair VDS, 235 mV at slow transistors, -40 C and low resistors, stays above the 200 mV floor.
