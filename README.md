@@ -9,56 +9,108 @@ hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130
                   ^ VLOCM            ^ VBN            |          ^ VBP VBPC
  IREF ---------[hamix_bias]----------+----------------+          |
                                                       +--[hamix_comp] --COMPARE--> [hamix_cal]
-                                          COMPARE_CLOCK, SWAP -----^   CLK RST_N CAL_EN -> CAL_DONE
+                                   COMPARE_CLOCK, SWAP, RST_N -----^   CLK RST_N CAL_EN -> CAL_DONE
 ```
 
 ## Results
 
-Every figure below comes from the schematic: the whole circuit on transistors in ngspice 45, with the calibration logic co-simulated through d_cosim and Verilator, junction areas and estimated wire loads. The run is `signoff run signoff/hamix.toml` on the sources of this commit, which leaves its tables in build/signoff/hamix/spec/. The offset before calibration and the VDS figures are read from the same run's logs. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at tt.
+Every figure below comes from one run of `.ci/run` on a clean clone of this commit, which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The least VDS figures, the offset before calibration and the comparator and DAC figures at the corners come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC and the comparator are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because four of the five blocks are not drawn. core_cg is judged on the extracted core alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at each corner that they name.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| conversion gain at 1 mV | at least 10 dB at tt, 8 dB at every corner | 12.47 dB | 13.65 dB | 11.12 dB | gain |
-| input 1 dB compression, peak differential at the gates | at least 30 mV | 120.5 mV | 109.8 mV | 126.6 mV | compression |
-| least quad VDS at the LO peak, 30 mV input | none | 528 mV | 256 mV | 816 mV | compression |
-| least pair VDS at the LO crossing, 30 mV input | none | 280 mV | 296 mV | 262 mV | compression |
-| IF offset after calibration, 10 samples | at most 5 mV | 0.99 mV worst | | | cal |
-| IF offset before calibration, 10 samples | none | 16.6 mV worst | | | cal |
+| conversion gain at 1 mV, whole mixer, extracted core | at least 10 dB at tt, 8 dB at every corner | 12.56 dB | 13.73 dB | 11.21 dB | gain |
+| conversion gain at 1 mV, extracted core alone (core_cg) | at least 8 dB | 12.63 dB | 13.78 dB | 11.28 dB | core |
+| input 1 dB compression, peak differential at the gates | at least 30 mV | 116.2 mV | 106.2 mV | 122.4 mV | compression |
+| least quad VDS at the LO peak, 30 mV input | none | 527 mV | 257 mV | 815 mV | compression |
+| least pair VDS at the LO crossing, 30 mV input | none | 281 mV | 296 mV | 264 mV | compression |
+| IF offset after calibration, 10 samples | at most 5 mV | 0.84 mV worst | 1.49 mV worst | 0.84 mV worst | cal |
+| IF offset before calibration at code 32, 10 samples | none | 12.4 mV worst | 12.9 mV worst | 11.3 mV worst | cal |
 | calibration time | at most 5 us | 3.78 us | 3.78 us | 3.78 us | cal |
-| supply power after calibration | at most 90 uW at tt | 62.6 uW | 55.3 uW | 70.2 uW | cal |
-| LO rejection, 10 samples (stretch) | at least 40 dB | 23.7 dB worst | | | gain |
+| supply power after calibration, transistors only | at most 90 uW at tt | 62.6 uW | 55.2 uW | 70.4 uW | cal |
+| bias start-up, tails and DAC unit within 1% after a 1 us ramp | at most 20 us | 13.67 us | 14.29 us | 13.31 us | startup |
+| LO rejection, 10 samples (stretch) | at least 40 dB | 19.3 dB worst | | | gain |
 | DSB input-referred noise at 2 MHz (stretch) | at most 30 nV/rtHz | 22.5 nV/rtHz | 20.3 nV/rtHz | 24.5 nV/rtHz | noise |
+| comparator swap residual, 10 samples (project) | at most 0.75 mV | 0.034 mV worst | 0.137 mV worst | 0.022 mV worst | comp |
+| comparator decision time, 10 samples (project) | at most 25 ns | 5.11 ns worst | 8.83 ns worst | 3.67 ns worst | comp |
+| trim DAC worst step error, 10 samples (project) | at most 0.5 LSB | 0.28 LSB worst | 0.34 LSB worst | 0.25 LSB worst | trimdac |
+| trim DAC half-span (project) | 45.6 to 50.4 mV at tt, at least 40.8 mV at every corner | 49.19 mV | 53.91 mV | 43.82 mV | trimdac |
+| DAC unit current (project) | 19.16 to 19.94 nA | 19.55 nA | 19.48 nA | 19.66 nA | bias |
+| VRFCM ripple during the gain run (project) | at most 3 mV | 2.25 mV | 2.12 mV | 2.40 mV | gain |
 
-The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase. An enable edge just after a clock edge adds up to one clock period (250 ns).
+The run took 11 min 15 s of wall time on 8 cores and 83 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run`.
+
+The offset before calibration is read at code 32, which sends one unit more to IFP than to IFN and so adds half a step (+0.52 to +0.60 mV in the runs without mismatch) to every figure. The power figure covers the transistors only (see Calibration). The LO rejection without mismatch is 50.8 to 52.8 dB at the three corners, the drawn core's own imbalance, and the stretch row is judged on the mismatch samples alone. The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase. An enable edge just after a clock edge adds up to one clock period (250 ns). The tail current moves from 14.80 uA at slow_cold to 15.33 uA at fast_hot (bias bench), 2.2% above the architecture's 15 uA there, and no row holds it.
+
+The cal bench over 80 mismatch samples (40 at tt, 20 at each extreme corner) is recorded in doc/mismatch.rst: the offset after calibration is at most 1.49 mV, no pass saturates, and the quad's threshold mismatch gives about 98% of the offset's variance before calibration. The block benches at five crossings of process, supply, temperature and passives are recorded in doc/crossings.rst, where the trim span at slow transistors, -40 C, 1.62 V and low resistors misses its project row by 0.2 mV (listed in signoff/pending).
 
 ## Use
 
 Two commands set up and run everything on a fresh machine of the project's kind:
 
 ```
-make sim     # the typical conversion-gain transient, figures printed at the end
+make sim     # the typical conversion-gain transient on the schematic, figures printed at the end
 make test    # unit tests of the measurements, then signoff run on every configuration
 ```
 
-`make` installs the Python packages that the measurements import (numpy, pytest) and builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`. The machine must already hold ngspice 45, Verilator, the SKY130A PDK under `$PDK_ROOT`, and `signoff`.
+`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
+
+Longer runs stay outside CI and their records are committed:
+
+| command | what it runs | record |
+|---|---|---|
+| `make mismatch` | the cal bench over 40 fixed-seed mismatch samples at tt and 20 at each of slow_cold and fast_hot | doc/mismatch.rst |
+| `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make gds` | the core's layout, build/gds/hamix_core.gds | |
+| `make plot` | doc/layout.png from the GDS | doc/layout.png |
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits in signoff/hamix.limits.toml, which is a committed copy of the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
+The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
+
+At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows are the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which are not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) is caught. The LO rejection stretch row is printed as missed.
 
 ## Design
 
 | block | file | contents |
 |---|---|---|
-| hamix_bias | spice/hamix_bias.sp | low-voltage cascode mirror from IREF to the tail gate VBN, replica columns for VRFCM and VLOCM, PMOS unit reference for VBP and VBPC |
-| hamix_core | spice/hamix_core.sp | nfet_01v8 pair (W 40 um, L 0.5 um) on two long-channel tail sinks, 3.0 kOhm res_high_po degeneration between the sources, nfet_01v8_lvt quad (W 10 um, L 0.6 um), 40 kOhm res_high_po loads, dummies |
+| hamix_bias | spice/hamix_bias.sp | low-voltage cascode mirror from IREF to the tail gate VBN, replica columns for VRFCM and VLOCM, 1 pF MIM decoupling of VRFCM, PMOS unit reference for VBP and VBPC |
+| hamix_core | spice/hamix_core.sp, layout/hamix_core.py | nfet_01v8 pair (W 40 um, L 0.5 um) on two long-channel tail sinks of 8 um fingers, 3.0 kOhm res_high_po degeneration (W 1.41 um) between the sources, nfet_01v8_lvt quad (W 10 um, L 0.6 um), 40 kOhm res_high_po loads in six 2.85 um segments each, dummies |
 | hamix_lonet | spice/hamix_lonet.sp | 1 pF MIM coupling capacitors, 100 kOhm bias resistors from VLOCM, 2 pF MIM decoupling of VLOCM |
 | hamix_trimdac | spice/hamix_trimdac.sp | six binary-weighted cascoded PMOS sources of 19 nA units, each steered to IFP or IFN by its bit through its own inverters |
-| hamix_comp | spice/hamix_comp.sp | transmission-gate input swap, NMOS-input StrongARM latch, NAND SR latch, output inverter |
+| hamix_comp | spice/hamix_comp.sp | four pfet_01v8_lvt input swap gates (W 4 um, L 0.35 um), NMOS-input StrongARM latch with a weak tail, NAND SR latch cleared by RST_N, output inverter |
 | hamix_cal | rtl/hamix_cal.sv | enable synchroniser, two six-bit SAR passes, mean code rounded half up, CAL_SAT, comparator clock gate |
 | hamix | spice/hamix.sp | the top level, instances only, with the logic in d_cosim |
 
-The architecture review and its fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
+The comparator and the trim DAC have reference pages of their own, doc/comparator.rst and doc/trimdac.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
+
+### Conversion gain
+
+The two transconductor sources each sit on their own sink of half the core current, and Rdeg joins them, so it carries no DC current. The pair's source follows the gate with the body held at VSS, so the body transconductance gmb degenerates the pair together with Rdeg. The differential transconductance and the conversion gain with a switching quad are
+
+    Gm = gm / (1 + (gm + gmb) Rdeg / 2)
+    CG = (2 / pi) Gm RL L
+
+where L gathers the losses that the equation leaves out: the IF pole of RL against the 0.5 pF load and the node's own capacitance (about 0.3 dB at 2 MHz), the RF current that the quad source nodes shunt at 433.92 MHz, and the finite slope of the sinusoidal LO. The terms below were read from the operating point of the noise bench's circuit on the schematic at each corner (a scratch copy of that deck with the device parameters printed, not committed), and CG is the gain bench on the extracted core.
+
+| term | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gm of one pair device | 0.329 mS | 0.375 mS | 0.292 mS |
+| gmb of one pair device | 0.065 mS | 0.073 mS | 0.059 mS |
+| Rdeg | 3.00 kOhm | 3.39 kOhm | 2.58 kOhm |
+| RL | 40.0 kOhm | 45.4 kOhm | 34.2 kOhm |
+| (gm + gmb) Rdeg / 2 | 0.59 | 0.76 | 0.45 |
+| Gm | 0.207 mS | 0.213 mS | 0.201 mS |
+| (2 / pi) Gm RL | 14.4 dB | 15.8 dB | 12.8 dB |
+| CG, gain bench | 12.56 dB | 13.73 dB | 11.21 dB |
+| L | -1.87 dB | -2.06 dB | -1.63 dB |
+
+Gm follows gm with a sensitivity of 1 / (1 + (gm + gmb) Rdeg / 2), 0.57 to 0.69 over the corners, so the gain follows the pair's gm at about two-thirds of its full sensitivity. The corners move gm by -11% to +14% and both resistors together by -14% to +13%. Gm itself moves by only 3%, so the gain spread of about 2.5 dB comes mostly from RL. A larger Rdeg would cut the gm sensitivity further, but the same gain would then need a larger RL, and the load drop of 0.57 V already takes the headroom budget. This trade is kept.
+
+### Layout
+
+layout/hamix_core.py draws the core with klayout.db from the kit's layers into a cell of 50.8 um by 103.1 um inside a VSS substrate ring. From the bottom, the tails sit in three islands of 8 um fingers (dummy and xtp, two of xtn, xtp and dummy), so both share a centroid. Rdeg lies on the centre line between the tail sources. The pair is interdigitated as dummy, A, B, B, A, dummy, each island with two 10 um fingers around a shared drain. The quad is one diffusion in the order qpp qpn qnp qnn qnn qnp qpn qpp with a dummy island at each end, so each output's two devices share a centroid. Every quad gate is contacted on the north side, where the two LO tracks run alone under a VSS shield and span all eight gates, and every quad source and drain on the south side, where the tracks run IFN, quadp, quadn and IFP. The loads are fourteen res_high_po segments of 2.85 um, a dummy at each end and the twelve of IFP and IFN interleaved as B A B A B A A B A B A B, with VDD on metal 3 across the top. Tap strips either side of the centre line keep every device within 7 um of a tap. Every port and the inner nets quadp, quadn, tailp and tailn are labelled on metal.
+
+![layout of the core](doc/layout.png)
 
 ## Ports
 
@@ -67,11 +119,11 @@ The architecture review and its fixes are in doc/design_review.rst. Each design 
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for analog and logic |
 | IREF | in | 2 uA into the pin | bench reference current |
 | RFP, RFN | in | VRFCM + signal | transconductor gates, from the balun secondary |
-| VRFCM | out | about 0.87 V at tt | RF common mode for the balun centre tap, high impedance |
+| VRFCM | out | about 0.87 V at tt | RF common mode for the balun centre tap, decoupled on chip by 1 pF |
 | LOP, LON | in | 400 mV peak differential | LO through 50 ohm per side, coupled on chip |
-| IFP, IFN | out | about VDD - 0.57 V | IF outputs, 0.5 pF each |
+| IFP, IFN | out | about VDD - 0.58 V | IF outputs, 0.5 pF each |
 | CLK | in | CMOS | 4 MHz calibration clock |
-| RST_N | in | CMOS | asynchronous reset, active low, which sets the code to mid-scale |
+| RST_N | in | CMOS | asynchronous reset, active low, which sets the code to mid-scale and clears the comparator's latch |
 | CAL_EN | in | CMOS | level whose rising edge starts a calibration |
 | CAL_DONE | out | CMOS | calibration finished and code held, low whenever CAL_EN is low |
 | CAL_SAT | out | CMOS | a pass ended at code 0 or 63 |
@@ -79,7 +131,7 @@ The architecture review and its fixes are in doc/design_review.rst. Each design 
 
 ## Calibration
 
-CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, because a static quad has another offset and a received carrier would be trimmed in as offset, and no sooner than 20 us after the supply and IREF are up, when the DAC reference has settled. It stays high until CAL_DONE rises. CAL_DONE falls two or three clock periods after CAL_EN falls, while the code is held, and the controller must see CAL_DONE low before it raises CAL_EN again.
+CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, because a static quad has another offset and a received carrier would be trimmed in as offset, and no sooner than 20 us after the supply and IREF are up, when the DAC reference has settled (13.5 to 14.3 us over the corners from a 1 us ramp). It stays high until CAL_DONE rises. CAL_DONE falls two or three clock periods after CAL_EN falls, while the code is held, and the controller must see CAL_DONE low before it raises CAL_EN again.
 
 | CLK rising edge after CAL_EN | action |
 |---|---|
@@ -89,13 +141,20 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
+CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice, so its own power, clocked at 4 MHz or stopped, is to come from the OpenROAD flow, which is not built yet.
+
 ## Benches
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
-| gain | benches/gain.sp | whole circuit, mid-scale code, 1 mV peak differential at the gates, 1.5 us transient with the LO switching, tones fitted over the last 1 us by benches/tone.py | cg_db, lo_rejection_db, gate_mv, if_mv |
+| gain | benches/gain.sp | whole circuit, code held at mid-scale, 1 mV peak differential at the gates, 1.5 us transient with the LO switching, tones fitted over the last 1 us by benches/tone.py | cg_db, lo_rejection_db, gate_mv, if_mv, trim_code, trim_code_changes, if_dc_mv, if_common_v, vrfcm_ripple_mv |
 | compression | benches/compression.sp | the gain transient at 1, 30, 60, 100, 150 and 220 mV at the gates | ip1db_mv, cg_small_db, quad_vds_min_mv, pair_vds_min_mv |
-| cal | benches/cal.sp | whole circuit with the logic co-simulated, RF quiet, LO running, 6 us | offset_before_mv, offset_after_mv, cal_time_us, power_uw, trim_code |
+| cal | benches/cal.sp | whole circuit with the logic co-simulated, RF quiet, LO running, CAL_EN at 0.35 us, 4.6 us | offset_before_mv, offset_after_mv and their signed values, cal_time_us, power_uw, trim_code, cal_sat |
 | noise | benches/noise.sp | .noise at 2 MHz on the leaf cells with the quad held at the LO peak | vn_dsb_nv, static_gain_db |
+| startup | benches/startup.sp | bias, core, LO network and trim DAC from a 1 us ramp of the supply and IREF, LO and RF quiet, 40 us | settle_us, tail_ua, dac_unit_na, end_error_pct |
+| bias | benches/bias.sp | operating point of the bias with the core, DAC and LO network as loads | tail_ua, dac_unit_na, bias_ua, vbn_v, vrfcm_v, vlocm_v, vbp_v, vbpc_v, if_cm_v |
+| core | benches/core.sp | core and LO network with the bias block, balun and LO, 1.5 us transient, probing nothing inside the core | cg_db, lo_rejection_db, gate_mv, if_mv |
+| comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
+| trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
 
-The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit and the compression point have their own tests in tests/test_tone.py.
+The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point and the mismatch records have their own tests in tests/.
