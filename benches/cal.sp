@@ -4,11 +4,8 @@ hamix power-up calibration
 .option klu
 .include mixer_setup.sp
 
-* 4 MHz clock, reset, and the enable once the lo runs
+* 4 MHz clock and the enable once the lo runs
 vclock clock_source 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
-* RST_N falls after time zero, because the co-simulated flops reset only on an edge
-vreset rst_n_source 0 pwl(0 {vdd} 10n {vdd} 20n 0 200n 0 210n {vdd})
-rreset rst_n_source rst_n 1k
 vcal_en cal_en_source 0 pwl(0 0 0.35u 0 0.352u {vdd})
 rcal_en cal_en_source cal_en 1k
 

@@ -6,9 +6,6 @@ hamix conversion gain at 1 mV
 
 * calibration idle, code held at mid-scale
 vclock clock_source 0 {vdd}
-* RST_N falls after time zero, because the co-simulated flops reset only on an edge
-vreset rst_n_source 0 pwl(0 {vdd} 10n {vdd} 20n 0 200n 0 210n {vdd})
-rreset rst_n_source rst_n 1k
 vcal_en cal_en 0 0
 
 .control

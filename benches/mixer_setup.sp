@@ -17,6 +17,11 @@ vlon lon_source 0 sin(0 -0.2 431.92e6)
 rlop lop_source lop 50
 rlon lon_source lon 50
 
+* reset through a driver's output resistance
+* RST_N falls after time zero, because the co-simulated flops reset only on an edge
+vreset rst_n_source 0 pwl(0 {vdd} 10n {vdd} 20n 0 200n 0 210n {vdd})
+rreset rst_n_source rst_n 1k
+
 * clock through a real inverter on its own supply, outside the power figure
 xclock clock_source clk board_vdd vss board_inverter
 vboard board_vdd 0 {vdd}
