@@ -1,0 +1,230 @@
+`timescale 1ps / 1fs
+
+// Each pair device carries pair_current_ua + i and pair_current_ua - i, and Rdeg between the
+// sources carries i. In weak inversion the body-referred law gives
+//   v = (2 Ipair / gm) atanh(x) + (1 + gmb / gm) Ipair Rdeg x,   x = i / Ipair,
+// whose slope at x = 0 is the degenerated Gm = gm / (1 + (gm + gmb) Rdeg / 2) and which
+// saturates as |x| approaches 1, so compression comes from the law itself.
+module hamix_model_transconductor #(
+    parameter real pair_current_ua = 15.0,
+    parameter real pair_gm_us = 329.0,
+    parameter real pair_gmb_us = 65.0,
+    parameter real degeneration_kohm = 3.0
+) (
+    input  real rf_v,
+    output real current_ua
+);
+
+    localparam real SLOPE_V = 2.0 * pair_current_ua / pair_gm_us;
+    localparam real DEGENERATION_V = (1.0 + pair_gmb_us / pair_gm_us) * pair_current_ua * degeneration_kohm * 1e-3;
+
+    function automatic real input_for(input real x);
+        input_for = 0.5 * SLOPE_V * $ln((1.0 + x) / (1.0 - x)) + DEGENERATION_V * x;
+    endfunction
+
+    // bisection, since the law is monotonic in x
+    function automatic real share_for(input real v);
+        real low, high, middle;
+        low = -1.0;
+        high = 1.0;
+        for (int step = 0; step < 48; step++) begin
+            middle = 0.5 * (low + high);
+            if (input_for(middle) > v) high = middle;
+            else low = middle;
+        end
+        share_for = 0.5 * (low + high);
+    endfunction
+
+    // differential drain current, p side less n side
+    always @(rf_v) current_ua = 2.0 * pair_current_ua * share_for(rf_v);
+
+endmodule
+
+// The RF current reaches the quad through its source node, where the node capacitance
+// shunts part of it against the conductance of the two quad devices on that node.
+module hamix_model_source_node #(
+    parameter real quad_gm_us = 200.0,
+    parameter real quad_gmb_us = 60.0,
+    parameter real quad_source_capacitance_ff = 68.0,
+    parameter real time_step_ps = 20.0
+) (
+    input  logic tick,
+    input  real  current_ua,
+    output real  delivered_ua
+);
+
+    localparam real TAU_PS = quad_source_capacitance_ff / (2.0 * (quad_gm_us + quad_gmb_us)) * 1e3;
+    localparam real DECAY = $exp(-time_step_ps / TAU_PS);
+
+    initial delivered_ua = 0.0;
+
+    always @(posedge tick) delivered_ua <= current_ua + (delivered_ua - current_ua) * DECAY;
+
+endmodule
+
+// Each quad pair is an undegenerated weak-inversion pair on its source node, steering
+// (1 + tanh(vlo / 2 n UT)) / 2 of the node current, with n UT = (pair_current_ua / 2) / quad_gm_us.
+module hamix_model_quad #(
+    parameter real pair_current_ua = 15.0,
+    parameter real quad_gm_us = 200.0
+) (
+    input  real lo_v,
+    input  real current_ua,
+    output real switched_ua
+);
+
+    localparam real SLOPE_V = 0.5 * pair_current_ua / quad_gm_us;
+
+    function automatic real hyperbolic_tangent(input real x);
+        hyperbolic_tangent = (x > 20.0) ? 1.0 : (x < -20.0) ? -1.0 : ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
+    endfunction
+
+    always @(lo_v or current_ua) switched_ua = current_ua * hyperbolic_tangent(lo_v / (2.0 * SLOPE_V));
+
+endmodule
+
+// load resistors and the IF pole
+module hamix_model_load #(
+    parameter real load_kohm = 40.0,
+    parameter real if_capacitance_ff = 580.0,
+    parameter real time_step_ps = 20.0
+) (
+    input  logic tick,
+    input  real  switched_ua,
+    input  real  static_mv,
+    output real  if_v
+);
+
+    localparam real TAU_PS = load_kohm * if_capacitance_ff;
+    localparam real DECAY = $exp(-time_step_ps / TAU_PS);
+
+    real target_v;
+
+    initial if_v = 0.0;
+
+    always @(switched_ua or static_mv) target_v = switched_ua * load_kohm * 1e-3 + static_mv * 1e-3;
+
+    always @(posedge tick) if_v <= target_v + (if_v - target_v) * DECAY;
+
+endmodule
+
+// IF offset at code 32 and the DAC's shift from there, each bit with its own weight
+module hamix_model_trimdac #(
+    parameter real offset_switched_mv = 0.57,
+    parameter real offset_static_mv = 0.0,
+    parameter real trim_weight_0_mv = 1.562,
+    parameter real trim_weight_1_mv = 3.123,
+    parameter real trim_weight_2_mv = 6.246,
+    parameter real trim_weight_3_mv = 12.49,
+    parameter real trim_weight_4_mv = 24.98,
+    parameter real trim_weight_5_mv = 49.97
+) (
+    input  logic [5:0] trim,
+    input  logic       lo_running,
+    output real        static_mv
+);
+
+    real shift_mv;
+
+    always @(trim or lo_running) begin
+        shift_mv = trim_weight_0_mv * trim[0] + trim_weight_1_mv * trim[1] + trim_weight_2_mv * trim[2]
+                 + trim_weight_3_mv * trim[3] + trim_weight_4_mv * trim[4] + trim_weight_5_mv * (trim[5] - 1.0);
+        static_mv = (lo_running ? offset_switched_mv : offset_static_mv) + shift_mv;
+    end
+
+endmodule
+
+// StrongARM comparator behind its swap gates and SR latch. The threshold is the IF at which
+// the output turns, in each swap state; with SWAP high the output is high below it.
+module hamix_model_comparator #(
+    parameter real threshold_swap_low_mv = 0.0,
+    parameter real threshold_swap_high_mv = 0.0,
+    parameter real decision_ns = 5.0
+) (
+    input  real  if_v,
+    input  logic swap,
+    input  logic compare_clock,
+    input  logic rst_n,
+    output logic compare
+);
+
+    initial compare = 1'bx;
+
+    // the reset clears the latch
+    always @(posedge compare_clock or negedge rst_n)
+        if (!rst_n) compare <= 1'b0;
+        else compare <= #(decision_ns * 1e3) (swap ? (if_v * 1e3 < threshold_swap_high_mv) : (if_v * 1e3 > threshold_swap_low_mv));
+
+endmodule
+
+module hamix_model #(
+    parameter real pair_current_ua = 15.0,
+    parameter real pair_gm_us = 329.0,
+    parameter real pair_gmb_us = 65.0,
+    parameter real degeneration_kohm = 3.0,
+    parameter real quad_gm_us = 200.0,
+    parameter real quad_gmb_us = 60.0,
+    parameter real quad_source_capacitance_ff = 68.0,
+    parameter real load_kohm = 40.0,
+    parameter real if_capacitance_ff = 580.0,
+    parameter real offset_switched_mv = 0.57,
+    parameter real offset_static_mv = 0.0,
+    parameter real trim_weight_0_mv = 1.562,
+    parameter real trim_weight_1_mv = 3.123,
+    parameter real trim_weight_2_mv = 6.246,
+    parameter real trim_weight_3_mv = 12.49,
+    parameter real trim_weight_4_mv = 24.98,
+    parameter real trim_weight_5_mv = 49.97,
+    parameter real threshold_swap_low_mv = 0.0,
+    parameter real threshold_swap_high_mv = 0.0,
+    parameter real decision_ns = 5.0,
+    parameter real time_step_ps = 20.0
+) (
+    input  real        rf_v,
+    input  real        lo_v,
+    input  logic       lo_running,
+    input  logic [5:0] trim,
+    input  logic       swap,
+    input  logic       compare_clock,
+    input  logic       rst_n,
+    output real        if_v,
+    output logic       compare
+);
+
+    real  rf_current_ua, delivered_ua, switched_ua, static_mv;
+    logic tick = 1'b0;
+
+    // one time step of the filters
+    always #(time_step_ps / 2.0) tick = ~tick;
+
+    hamix_model_transconductor #(
+        .pair_current_ua(pair_current_ua), .pair_gm_us(pair_gm_us),
+        .pair_gmb_us(pair_gmb_us), .degeneration_kohm(degeneration_kohm)
+    ) transconductor (.rf_v(rf_v), .current_ua(rf_current_ua));
+
+    hamix_model_source_node #(
+        .quad_gm_us(quad_gm_us), .quad_gmb_us(quad_gmb_us),
+        .quad_source_capacitance_ff(quad_source_capacitance_ff), .time_step_ps(time_step_ps)
+    ) source_node (.tick(tick), .current_ua(rf_current_ua), .delivered_ua(delivered_ua));
+
+    hamix_model_quad #(
+        .pair_current_ua(pair_current_ua), .quad_gm_us(quad_gm_us)
+    ) quad (.lo_v(lo_v), .current_ua(delivered_ua), .switched_ua(switched_ua));
+
+    hamix_model_trimdac #(
+        .offset_switched_mv(offset_switched_mv), .offset_static_mv(offset_static_mv),
+        .trim_weight_0_mv(trim_weight_0_mv), .trim_weight_1_mv(trim_weight_1_mv),
+        .trim_weight_2_mv(trim_weight_2_mv), .trim_weight_3_mv(trim_weight_3_mv),
+        .trim_weight_4_mv(trim_weight_4_mv), .trim_weight_5_mv(trim_weight_5_mv)
+    ) trimdac (.trim(trim), .lo_running(lo_running), .static_mv(static_mv));
+
+    hamix_model_load #(
+        .load_kohm(load_kohm), .if_capacitance_ff(if_capacitance_ff), .time_step_ps(time_step_ps)
+    ) load (.tick(tick), .switched_ua(switched_ua), .static_mv(static_mv), .if_v(if_v));
+
+    hamix_model_comparator #(
+        .threshold_swap_low_mv(threshold_swap_low_mv), .threshold_swap_high_mv(threshold_swap_high_mv),
+        .decision_ns(decision_ns)
+    ) comparator (.if_v(if_v), .swap(swap), .compare_clock(compare_clock), .rst_n(rst_n), .compare(compare));
+
+endmodule
