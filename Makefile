@@ -13,7 +13,7 @@ CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
 
-.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings clean
+.PHONY: all setup cosim gds plots sim test unit signoff mismatch crossings clean
 
 all: setup cosim gds
 
@@ -22,6 +22,7 @@ setup: build/setup.stamp
 
 build/setup.stamp:
 	python3 -m pip install --quiet --disable-pip-version-check numpy==2.4.6 pytest==9.2.0
+	$(PYTHON_EXE) -m pip install --quiet --disable-pip-version-check matplotlib==3.10.8
 	mkdir -p build
 	touch $@
 
@@ -41,10 +42,17 @@ gds: $(GDS)
 $(GDS): layout/hamix_core.py
 	$(PYTHON_EXE) layout/hamix_core.py
 
-plot: doc/layout.png
+# datasheet plots from the gain, compression and cal benches at tt, the committed records and the GDS
+PLOT_RUNS := build/plots
 
-doc/layout.png: $(GDS) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $(GDS) $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+plots: setup $(COSIM) $(GDS)
+	rm -rf $(PLOT_RUNS)
+	mkdir -p $(PLOT_RUNS)
+	for bench in gain compression cal; do \
+	  signoff sim signoff/hamix.toml $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench > $(PLOT_RUNS)/$$bench.log 2>&1 \
+	    || { tail -20 $(PLOT_RUNS)/$$bench.log; exit 1; }; \
+	done
+	$(PYTHON_EXE) doc/plots.py $(PLOT_RUNS) $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc
 
 # typical conversion-gain transient, outside signoff
 sim: setup $(COSIM)

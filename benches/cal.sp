@@ -38,5 +38,10 @@ echo "offset_before_signed_mv = $&offset_before_signed_mv"
 echo "offset_after_signed_mv = $&offset_after_signed_mv"
 echo "cal_time_us = $&cal_time_us"
 echo "power_uw = $&power_uw"
+
+* trajectory for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata cal.dat if code v(cal_en) v(cal_done)
 .endc
 .end
