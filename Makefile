@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/hamix_cal_cosim.so
@@ -13,7 +14,7 @@ CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
 
-.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings clean
+.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings flow clean
 
 all: setup cosim gds
 
@@ -87,6 +88,10 @@ crossings: $(COSIM) $(GDS)
 	    --out build/crossings/$(bench) > build/crossings/$(bench).log 2>&1 || status=1; \
 	  cat build/crossings/$(bench).log;) \
 	exit $$status
+
+# the calibration logic through the stock OpenROAD flow, figures printed at the end; signoff runs the same script
+flow:
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) flow/run.sh build/flow
 
 clean:
 	rm -rf build

@@ -1,0 +1,30 @@
+export FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
+export ROOT_DIR := $(realpath $(FLOW_DIR)/..)
+export PDK_ROOT ?= /opt/pdk
+
+export DESIGN_NAME = hamix_cal
+export DESIGN_NICKNAME = hamix_cal
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(ROOT_DIR)/rtl/hamix_cal.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# corners
+# At 1.60 V the cells are slower at -40 C than at 100 C, so ss at -40 C and 1.60 V is the slowest file in the kit
+# and lies under the supply's 1.62 V minimum. ff at -40 C and 1.95 V is the fastest, 30 mV under the 1.98 V
+# maximum, which the kit does not characterise; the hold margin covers the 1% that this leaves.
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+
+# The tree has 25 sinks, and the logic's standing power is mostly its clock, so the largest buffers stay out.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
+export NUM_CORES = 1

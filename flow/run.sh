@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${1:-${SIGNOFF_DIR:-}}
+if [ -z "$work" ]; then
+  echo "usage: flow/run.sh WORK_FOLDER (or set SIGNOFF_DIR)" >&2
+  exit 2
+fi
+work=$(realpath -m "$work")
+
+flow_home=$(realpath -m "${FLOW_HOME:-/opt/orfs/flow}")
+test -f "$flow_home/Makefile" || { echo "missing ORFS flow: $flow_home" >&2; exit 1; }
+case "$work/" in
+  "$flow_home"/*) echo "the work folder must lie outside $flow_home" >&2; exit 1 ;;
+esac
+mkdir -p "$work"
+
+orfs() {
+  make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_VARIANT=base "$@"
+}
+
+liberty() {
+  orfs -s "print-$1" | sed -n "s/^$1: *//p"
+}
+
+session() {
+  test -n "$2" || { echo "the flow names no Liberty file for $3" >&2; exit 1; }
+  LIBERTY=$2 RESULTS=$work/results/sky130hd/hamix_cal/base SDC=$root/flow/constraint.sdc \
+    openroad -no_init -no_splash -threads 1 -exit "$root/flow/$1.tcl" > "$work/$3.log" 2>&1 || {
+    tail -20 "$work/$3.log"
+    echo "openroad failed in $1.tcl, log in $work/$3.log" >&2
+    exit 1
+  }
+}
+
+# stock flow to the routed design
+# make would take the results of an earlier run as up to date, so they go first.
+for stage in logs objects reports results; do
+  rm -rf "$work/$stage/sky130hd/hamix_cal/base"
+done
+orfs > "$work/flow.log" 2>&1 || {
+  tail -40 "$work/flow.log"
+  echo "the flow failed, log in $work/flow.log" >&2
+  exit 1
+}
+
+# one session for each corner, so that no corner's clock latency leaks into the other
+session timing "$(liberty SLOW_LIB_FILES)" timing_slow
+session timing "$(liberty FAST_LIB_FILES)" timing_fast
+session power "$(liberty LIB_FILES)" power
+
+python3 "$root/flow/reports.py" "$work"

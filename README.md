@@ -52,7 +52,7 @@ make sim     # the typical conversion-gain transient on the schematic, figures p
 make test    # unit tests of the measurements, then signoff run on every configuration
 ```
 
-`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
+`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, OpenROAD, Yosys, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
 
 Longer runs stay outside CI and their records are committed:
 
@@ -62,12 +62,13 @@ Longer runs stay outside CI and their records are committed:
 | `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
 | `make gds` | the core's layout, build/gds/hamix_core.gds | |
 | `make plot` | doc/layout.png from the GDS | doc/layout.png |
+| `make flow` | hamix_cal through the stock OpenROAD flow into build/flow, the script that the flow bench runs | doc/flow.rst |
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
 
-At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows are the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which are not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) is caught. The LO rejection stretch row is printed as missed.
+At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows are the model's agreement, the logic bench and the logic's reset test, which are not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) is caught. The LO rejection stretch row is printed as missed. The flow's three rows (setup and hold slack at the slow and fast corners, route violations) were added after that run and met in a run of the flow bench alone, recorded in doc/flow.rst.
 
 ## Design
 
@@ -141,7 +142,7 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
-CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice, so its own power, clocked at 4 MHz or stopped, is to come from the OpenROAD flow, which is not built yet.
+CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.58 uW with CLK left running at 4 MHz after calibration and 0.7 nW of leakage with CLK stopped (doc/flow.rst).
 
 ## Benches
 
@@ -156,5 +157,6 @@ CLK may stop after CAL_DONE. The code is held in flops that need no clock, and t
 | core | benches/core.sp | core and LO network with the bias block, balun and LO, 1.5 us transient, probing nothing inside the core | cg_db, lo_rejection_db, gate_mv, if_mv |
 | comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
 | trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
+| flow | flow/run.sh | hamix_cal through the stock OpenROAD flow on sky130hd, timed after routing at the slow and fast Liberty corners with a 5% derate, once and without the transistor corners | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2, power_uw, power_calibrated_uw |
 
 The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point and the mismatch records have their own tests in tests/.
