@@ -13,7 +13,7 @@ CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
 
-.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings clean
+.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings model-compression model-temperature clean
 
 all: setup cosim gds
 
@@ -87,6 +87,27 @@ crossings: $(COSIM) $(GDS)
 	    --out build/crossings/$(bench) > build/crossings/$(bench).log 2>&1 || status=1; \
 	  cat build/crossings/$(bench).log;) \
 	exit $$status
+
+# the model's long records, outside CI, from the model bench's block simulations at tt
+# A temperature whose run fails keeps a row of nan in its record and fails the target.
+MODEL_TEMPERATURES := $(shell seq -40 5 85)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+model-compression: setup $(GDS)
+	mkdir -p build doc/records
+	signoff sim signoff/hamix.toml model_blocks --corner tt --out build/model_compression > build/model_compression.log 2>&1 \
+	  || { cat build/model_compression.log; exit 1; }
+	python3 benches/model_records.py compression build/model_compression/spec/model_blocks/tt \
+	  doc/records/model_compression.csv doc/records/model_compression_point.csv
+
+model-temperature: setup $(GDS)
+	mkdir -p build doc/records
+	signoff sim signoff/hamix.toml model_blocks --corner tt --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 2 \
+	  --out build/model_temperature > build/model_temperature.log 2>&1; \
+	python3 benches/model_records.py temperature build/model_temperature/spec/model_blocks \
+	  doc/records/model_temperature.csv $(MODEL_TEMPERATURES)
 
 clean:
 	rm -rf build

@@ -1,28 +1,41 @@
 `timescale 1ps / 1fs
 
-// Each pair device carries pair_current_ua + i and pair_current_ua - i, and Rdeg between the
-// sources carries i. In weak inversion the body-referred law gives
-//   v = (2 Ipair / gm) atanh(x) + (1 + gmb / gm) Ipair Rdeg x,   x = i / Ipair,
-// whose slope at x = 0 is the degenerated Gm = gm / (1 + (gm + gmb) Rdeg / 2) and which
-// saturates as |x| approaches 1, so compression comes from the law itself.
+// Each pair device carries pair_current_ua (1 + x) and pair_current_ua (1 - x). In weak inversion,
+// with the body at VSS, the differential gate voltage v and source voltage vs set
+//   x = tanh(gm (v - (1 + gmb / gm) vs) / (2 Ipair)),
+// and Rdeg between the sources, with Ctail on each source node, gives
+//   (Ctail / 2) dvs/dt = Ipair x - vs / Rdeg.
+// At DC this is the degenerated law, whose slope is Gm = gm / (1 + (gm + gmb) Rdeg / 2) and which
+// saturates as |x| approaches 1, so compression comes from the law itself. At the RF, Ctail
+// bypasses part of Rdeg and the pair gives more than Gm.
 module hamix_model_transconductor #(
     parameter real pair_current_ua = 15.0,
     parameter real pair_gm_us = 329.0,
     parameter real pair_gmb_us = 65.0,
-    parameter real degeneration_kohm = 3.0
+    parameter real degeneration_kohm = 3.0,
+    parameter real tail_capacitance_ff = 130.0,
+    parameter real time_step_ps = 20.0
 ) (
-    input  real rf_v,
-    output real current_ua
+    input  logic tick,
+    input  real  rf_v,
+    output real  current_ua
 );
 
     localparam real SLOPE_V = 2.0 * pair_current_ua / pair_gm_us;
-    localparam real DEGENERATION_V = (1.0 + pair_gmb_us / pair_gm_us) * pair_current_ua * degeneration_kohm * 1e-3;
+    localparam real SLOPE_FACTOR = 1.0 + pair_gmb_us / pair_gm_us;
+    localparam real DEGENERATION_V = SLOPE_FACTOR * pair_current_ua * degeneration_kohm * 1e-3;
+
+    real source_v = 0.0;
+
+    function automatic real hyperbolic_tangent(input real x);
+        hyperbolic_tangent = (x > 20.0) ? 1.0 : (x < -20.0) ? -1.0 : ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
+    endfunction
 
     function automatic real input_for(input real x);
         input_for = 0.5 * SLOPE_V * $ln((1.0 + x) / (1.0 - x)) + DEGENERATION_V * x;
     endfunction
 
-    // bisection, since the law is monotonic in x
+    // static share, by bisection, since the law is monotonic in x
     function automatic real share_for(input real v);
         real low, high, middle;
         low = -1.0;
@@ -35,8 +48,25 @@ module hamix_model_transconductor #(
         share_for = 0.5 * (low + high);
     endfunction
 
-    // differential drain current, p side less n side
-    always @(rf_v) current_ua = 2.0 * pair_current_ua * share_for(rf_v);
+    function automatic real share_at(input real v, input real vs);
+        share_at = hyperbolic_tangent((v - SLOPE_FACTOR * vs) / SLOPE_V);
+    endfunction
+
+    // source node, stepped exactly for the law linearised at each step
+    // The drain current takes the source voltage at the middle of the step, where the held gate
+    // voltage belongs; the end of the step would lag it by half a step, 0.06 dB at 20 ps.
+    always @(posedge tick) begin
+        real share, settled_v, conductance_us, time_constant_ps, previous_v;
+        share = share_at(rf_v, source_v);
+        settled_v = pair_current_ua * degeneration_kohm * 1e-3 * share_for(rf_v);
+        conductance_us = 0.5 * SLOPE_FACTOR * pair_gm_us * (1.0 - share * share) + 1e3 / degeneration_kohm;
+        time_constant_ps = 0.5 * tail_capacitance_ff / conductance_us * 1e3;
+        previous_v = source_v;
+        source_v = (time_constant_ps > 0.0) ? settled_v + (source_v - settled_v) * $exp(-time_step_ps / time_constant_ps) : settled_v;
+        current_ua = 2.0 * pair_current_ua * share_at(rf_v, 0.5 * (previous_v + source_v));
+    end
+
+    initial current_ua = 0.0;
 
 endmodule
 
@@ -178,7 +208,8 @@ module hamix_model #(
     parameter real threshold_swap_low_mv = 0.0,
     parameter real threshold_swap_high_mv = 0.0,
     parameter real decision_ns = 5.0,
-    parameter real time_step_ps = 20.0
+    parameter real time_step_ps = 20.0,
+    parameter real tail_capacitance_ff = 130.0
 ) (
     input  real        rf_v,
     input  real        lo_v,
@@ -199,8 +230,9 @@ module hamix_model #(
 
     hamix_model_transconductor #(
         .pair_current_ua(pair_current_ua), .pair_gm_us(pair_gm_us),
-        .pair_gmb_us(pair_gmb_us), .degeneration_kohm(degeneration_kohm)
-    ) transconductor (.rf_v(rf_v), .current_ua(rf_current_ua));
+        .pair_gmb_us(pair_gmb_us), .degeneration_kohm(degeneration_kohm),
+        .tail_capacitance_ff(tail_capacitance_ff), .time_step_ps(time_step_ps)
+    ) transconductor (.tick(tick), .rf_v(rf_v), .current_ua(rf_current_ua));
 
     hamix_model_source_node #(
         .quad_gm_us(quad_gm_us), .quad_gmb_us(quad_gmb_us),

@@ -1,0 +1,651 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import namedtuple
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tone  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+MODEL_SOURCES = [os.path.join(ROOT, "model", "hamix_model.sv"), os.path.join(ROOT, "model", "hamix_model_gain.sv")]
+
+# the parameters of hamix_model, in its own order
+MODEL_PARAMETERS = [
+    "pair_current_ua", "pair_gm_us", "pair_gmb_us", "degeneration_kohm",
+    "quad_gm_us", "quad_gmb_us", "quad_source_capacitance_ff",
+    "load_kohm", "if_capacitance_ff",
+    "offset_switched_mv", "offset_static_mv",
+    "trim_weight_0_mv", "trim_weight_1_mv", "trim_weight_2_mv",
+    "trim_weight_3_mv", "trim_weight_4_mv", "trim_weight_5_mv",
+    "threshold_swap_low_mv", "threshold_swap_high_mv", "decision_ns",
+    "tail_capacitance_ff",
+]
+
+# the stimulus that the block runs measure beside the parameters
+STIMULUS = ["lo_amplitude_mv"]
+
+QUAD_PROBE_AMPLITUDE = 200e-9
+RF_PROBE_AMPLITUDE = 1.6e-3
+PROBE_RUN = 12.01e-9
+PROBE_WINDOW = 8e-9
+IF_STEP = 100e-9
+IF_STEP_START = 1e-9
+IF_STEP_RISE = 100e-12
+# Stop times lie off the 5 ps and 40 ps step grids: a run of exactly 200 ns stopped at its last
+# point with "timestep too small".
+LO_RUN = 201.3e-9
+LO_WINDOW = 20e-9
+OFFSET_WINDOW = 60e-9
+DC_STEP = 100e-9
+DEGENERATION_STEP = 10e-3
+TRIM_CODES = {0: 33, 1: 34, 2: 36, 3: 40, 4: 48, 5: 0}
+
+FATAL_LOG = re.compile(r"error|timestep too small|singular matrix|no convergence|simulation interrupted", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+DEVICE_LINE = re.compile(r"^@m\.xcore\.([\w.]+?)\.m\w+\[(\w+)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+Instance = namedtuple("Instance", "name nodes model parameters")
+
+
+# netlist
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $")[0].split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise BenchError("continuation line before any line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuit(text, name):
+    """Ports and body lines of one .subckt in a netlist."""
+    ports, body, inside = None, [], False
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            if ports is not None:
+                raise BenchError(f"subcircuit {name} is defined twice")
+            ports = [field for field in fields[2:] if "=" not in field]
+            inside = True
+        elif inside and keyword == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    if ports is None:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    if inside:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return ports, body
+
+
+def subcircuit_names(text):
+    return [line.split()[1].lower() for line in logical_lines(text)
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
+
+
+def instances(body):
+    """Subcircuit instances (X lines) of a body, with nodes, model and parameters."""
+    found = []
+    for line in body:
+        fields = line.split()
+        if fields[0][0].lower() != "x":
+            continue
+        positional = [field for field in fields if "=" not in field]
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        if len(positional) < 3:
+            raise BenchError(f"unparsed instance: {line}")
+        found.append(Instance(positional[0], [node.lower() for node in positional[1:-1]], positional[-1], parameters))
+    return found
+
+
+def pair_devices(found):
+    """Transconductor fingers on each side, found by their gate and their drain and source nets."""
+    sides = {"p": [], "n": []}
+    for instance in found:
+        if instance.model != "sky130_fd_pr__nfet_01v8" or len(instance.nodes) != 4:
+            continue
+        drain, gate, source, _ = instance.nodes
+        for side in sides:
+            if gate == "rf" + side and {drain, source} == {"quad" + side, "tail" + side}:
+                sides[side].append(instance.name)
+    if not sides["p"] or len(sides["p"]) != len(sides["n"]):
+        raise BenchError(f"transconductor fingers not found in pairs: {len(sides['p'])} on p, {len(sides['n'])} on n")
+    return sides
+
+
+def quad_devices(found):
+    """Quad fingers grouped into devices by gate, source node and IF node."""
+    devices = {}
+    for instance in found:
+        if instance.model != "sky130_fd_pr__nfet_01v8_lvt" or len(instance.nodes) != 4:
+            continue
+        drain, gate, source, _ = instance.nodes
+        if gate not in ("logp", "logn"):
+            continue
+        ends = {drain, source}
+        quad = ends & {"quadp", "quadn"}
+        output = ends & {"ifp", "ifn"}
+        if len(quad) == 1 and len(output) == 1:
+            devices.setdefault((gate, quad.pop(), output.pop()), []).append(instance.name)
+    if len(devices) != 4:
+        raise BenchError(f"{len(devices)} quad devices found, not 4: {sorted(devices)}")
+    if len({len(fingers) for fingers in devices.values()}) != 1:
+        raise BenchError(f"quad devices have unequal finger counts: {devices}")
+    return devices
+
+
+def resistors_between(found, first, second):
+    chosen = [instance for instance in found
+              if "res_high_po" in instance.model and set(instance.nodes[:2]) == {first, second}]
+    if not chosen:
+        raise BenchError(f"no resistor between {first} and {second}")
+    return chosen
+
+
+def probe_cells(netlist_text):
+    """The netlist's core with its inner nets as ports, and a copy of its degeneration resistor."""
+    ports, body = subcircuit(netlist_text, "hamix_core")
+    inner = ["quadp", "quadn", "tailp", "tailn"]
+    nets = {node for instance in instances(body) for node in instance.nodes}
+    missing = [net for net in inner if net not in nets]
+    if missing:
+        raise BenchError(f"the core has no net {', '.join(missing)}")
+    lines = [f".subckt hamix_core_probe {' '.join(ports + inner)}"] + body + [".ends hamix_core_probe", ""]
+    lines.append(".subckt hamix_degeneration_copy tailp tailn vss")
+    for instance in resistors_between(instances(body), "tailp", "tailn"):
+        fields = [instance.name] + instance.nodes + [instance.model]
+        fields += [f"{key}={value}" for key, value in instance.parameters.items()]
+        lines.append(" ".join(fields))
+    lines.append(".ends hamix_degeneration_copy")
+    return "\n".join(lines) + "\n"
+
+
+def device_vector(instance, model, parameter):
+    return f"@m.xcore.{instance.lower()}.m{model}[{parameter}]"
+
+
+# decks
+
+def flatten_deck(path, header, netlist, cells, root=ROOT):
+    """A deck with its includes inlined, the kit's .lib call replaced by the run's header and
+    netlist, and every include of a cell that the netlist defines left out."""
+    title, *lines = open(path).read().splitlines()
+    output = [title]
+    libraries = 0
+    for line in _inline(path, lines, cells):
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".lib":
+            libraries += 1
+            output += [f".include {header}", f".include {netlist}"]
+            continue
+        if keyword == ".param":
+            kept = [field for field in fields[1:] if not field.lower().startswith("vdd=")]
+            if not kept:
+                continue
+            line = ".param " + " ".join(kept)
+        output.append(line.replace("$ROOT", root).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
+    if libraries != 1:
+        raise BenchError(f"{path}: {libraries} .lib lines, not 1")
+    return "\n".join(output) + "\n"
+
+
+def _inline(path, lines, cells):
+    folder = os.path.dirname(os.path.abspath(path))
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            target = os.path.normpath(os.path.join(folder, fields[1].strip("\"'")))
+            if os.path.splitext(os.path.basename(target))[0].lower() in cells:
+                continue
+            if not os.path.isfile(target):
+                raise BenchError(f"{path}: included file {target} not found")
+            yield from _inline(target, open(target).read().splitlines(), cells)
+        else:
+            yield line
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_ngspice(folder, deck_name, deck_text):
+    deck = os.path.join(folder, deck_name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    # line-buffered, so that the simulator's messages stay in order with the figures
+    result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
+    with open(os.path.join(folder, deck_name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {deck_name}.sp exited with {result.returncode}")
+    fatal = [line for line in log.splitlines() if FATAL_LOG.search(line)]
+    if fatal:
+        raise BenchError(f"ngspice {deck_name}.sp: {fatal[0].strip()}")
+    return log
+
+
+def figure(figures, name, source):
+    if name not in figures:
+        raise BenchError(f"{source} printed no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise BenchError(f"{source} printed {name} = {value}")
+    return value
+
+
+# waveform measurements
+
+def node_admittance(time, voltage, current_amplitude, frequency, window):
+    """Admittance at one frequency of a node driven by current_amplitude sin(2 pi f t), fitted
+    with DC over the last window of the record."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise BenchError(f"record of {time[-1] - time[0]:.3g} s is shorter than the {window:.3g} s window")
+    inside = time >= start
+    points, samples = time[inside], voltage[inside]
+    edges = numpy.concatenate(([points[0]], (points[1:] + points[:-1]) / 2, [points[-1]]))
+    weights = numpy.sqrt(numpy.diff(edges))
+    phase = 2 * math.pi * frequency * points
+    basis = numpy.stack([numpy.ones_like(points), numpy.cos(phase), numpy.sin(phase)], axis=1)
+    fitted, *_ = numpy.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)
+    voltage_phasor = complex(fitted[1], -fitted[2])
+    if abs(voltage_phasor) == 0:
+        raise BenchError("the node does not move")
+    return complex(0, -current_amplitude) / voltage_phasor
+
+
+def step_time_constant(time, response, start, rise, settle_fraction=3e-3):
+    """Elmore time constant of a step response that begins at start and rises linearly over rise,
+    from the area between the response and its final value; the record must have settled."""
+    if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
+        raise BenchError("step record is too short or its time does not increase")
+    moved = response - response[0]
+    tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
+    final = numpy.mean(moved[tail])
+    if final == 0:
+        raise BenchError("the step moved nothing")
+    if numpy.ptp(moved[tail]) > settle_fraction * abs(final):
+        raise BenchError("the step response has not settled by the end of the record")
+    remaining = 1 - moved / final
+    area = numpy.sum((remaining[1:] + remaining[:-1]) / 2 * numpy.diff(time))
+    return area - start - rise / 2, final
+
+
+def window_mean(time, signal, window):
+    start = time[-1] - window
+    if start < time[0]:
+        raise BenchError(f"record of {time[-1] - time[0]:.3g} s is shorter than the {window:.3g} s window")
+    inside = time >= start
+    points, samples = time[inside], signal[inside]
+    return numpy.sum((samples[1:] + samples[:-1]) / 2 * numpy.diff(points)) / (points[-1] - points[0])
+
+
+def tail_capacitance(gm, gmb, degeneration, rf_transconductance, frequency):
+    """Capacitance on each pair source node at which the degenerated pair, Rdeg / 2 against it on
+    each side, gives rf_transconductance:
+      |gm (1 + j b) / (1 + a + j b)| = Gm_rf,  a = (gm + gmb) Rdeg / 2,  b = 2 pi f Ctail Rdeg / 2."""
+    loop = (gm + gmb) * degeneration / 2
+    low = gm / (1 + loop)
+    if not low <= rf_transconductance < gm:
+        raise BenchError(f"rf transconductance {1e6 * rf_transconductance:.4g} uS lies outside the degenerated "
+                         f"{1e6 * low:.4g} uS and the bare {1e6 * gm:.4g} uS")
+    squared = (rf_transconductance ** 2 * (1 + loop) ** 2 - gm ** 2) / (gm ** 2 - rf_transconductance ** 2)
+    return math.sqrt(max(squared, 0.0)) / (2 * math.pi * frequency * degeneration / 2)
+
+
+# block simulations
+
+def lo_source_amplitude():
+    """Peak LO per side at the source, as the mixer setup drives it."""
+    text = open(os.path.join(BENCHES, "mixer_setup.sp")).read()
+    match = re.search(r"^vlop\s+\S+\s+\S+\s+sin\(\s*\S+\s+(\S+)\s+431\.92e6\s*\)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError("mixer_setup.sp has no vlop sine at 431.92e6")
+    return float(match.group(1))
+
+
+def blocks_control(pair, quad):
+    lo = lo_source_amplitude()
+    lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option noinit", "op"]
+    lines += [
+        "let vdd_level = v(vdd)",
+        'set supply = "$&vdd_level"',
+        f"let degeneration_high = (v(tailp) + v(tailn)) / 2 + {DEGENERATION_STEP / 2:g}",
+        f"let degeneration_low = (v(tailp) + v(tailn)) / 2 - {DEGENERATION_STEP / 2:g}",
+        'set degeneration_high = "$&degeneration_high"',
+        'set degeneration_low = "$&degeneration_low"',
+    ]
+
+    # devices at the operating point, quad at its crossing
+    fingers = [(name, "sky130_fd_pr__nfet_01v8") for side in pair.values() for name in side]
+    fingers += [(name, "sky130_fd_pr__nfet_01v8_lvt") for device in quad.values() for name in device]
+    for name, model in fingers:
+        for parameter in ("id", "gm", "gmbs"):
+            lines.append(f"print {device_vector(name, model, parameter)}")
+    lines += ["let code_32 = v(ifp) - v(ifn)", 'echo "code_32 = $&code_32"']
+
+    # differential load, a small dc step at the if nodes, and the degeneration resistor copy
+    lines += [
+        f"alter iif dc = {DC_STEP:g}",
+        "alter vdegeneration_p dc = $degeneration_high",
+        "alter vdegeneration_n dc = $degeneration_low",
+        "op",
+        "let if_stepped = v(ifp) - v(ifn)",
+        'echo "if_stepped = $&if_stepped"',
+        "let degeneration_current = -i(vdegeneration_p)",
+        'echo "degeneration_current = $&degeneration_current"',
+        "alter iif dc = 0",
+    ]
+
+    # trim dac, each bit from code 32, and code 0 for the top bit
+    for code in list(TRIM_CODES.values()) + [32]:
+        for index in range(6):
+            lines.append(f"alter vd{index} dc = {'$supply' if (code >> index) & 1 else 0}")
+        if code != 32:
+            lines += ["op", f"let code_{code} = v(ifp) - v(ifn)", f'echo "code_{code} = $&code_{code}"']
+
+    # quad source nodes, a differential sine at the rf
+    lines += [
+        f"alter @iquad[sin] = [ 0 {QUAD_PROBE_AMPLITUDE:g} {tone.RF_HZ:g} ]",
+        f"tran 5p {PROBE_RUN:g} 0 5p",
+        "let quad_node = v(quadp) - v(quadn)",
+        "wrdata quad_node.dat quad_node",
+        f"alter @iquad[sin] = [ 0 0 {tone.RF_HZ:g} ]",
+    ]
+
+    # transconductor at the rf, into the quad source nodes
+    lines += [
+        f"alter @vrf[sin] = [ 0 {RF_PROBE_AMPLITUDE:g} {tone.RF_HZ:g} ]",
+        f"tran 5p {PROBE_RUN:g} 0 5p",
+        "let quad_node = v(quadp) - v(quadn)",
+        "let gate = v(rfp) - v(rfn)",
+        "wrdata rf_run.dat quad_node gate",
+        f"alter @vrf[sin] = [ 0 0 {tone.RF_HZ:g} ]",
+    ]
+
+    # lo at the quad gates and the offset with the quad switching
+    lines += [
+        f"alter @vlop[sin] = [ 0 {lo:g} {tone.LO_HZ:g} ]",
+        f"alter @vlon[sin] = [ 0 {-lo:g} {tone.LO_HZ:g} ]",
+        f"tran 40p {LO_RUN:g} 0 40p",
+        "let lo_gate = v(logp) - v(logn)",
+        "let if_node = v(ifp) - v(ifn)",
+        "wrdata lo_run.dat lo_gate if_node",
+    ]
+
+    # the same run with a differential current step at the if nodes
+    lines += [
+        f"alter @iif[pulse] = [ 0 {IF_STEP:g} {IF_STEP_START:g} {IF_STEP_RISE:g} {IF_STEP_RISE:g} 1 2 ]",
+        f"tran 40p {LO_RUN:g} 0 40p",
+        "let if_node = v(ifp) - v(ifn)",
+        "wrdata lo_step.dat if_node",
+        ".endc",
+    ]
+    return lines
+
+
+def block_parameters(folder, header, netlist):
+    netlist_text = open(netlist).read()
+    cells = set(subcircuit_names(netlist_text))
+    _, core_body = subcircuit(netlist_text, "hamix_core")
+    found = instances(core_body)
+    pair = pair_devices(found)
+    quad = quad_devices(found)
+
+    with open(os.path.join(folder, "core_probe.sp"), "w") as handle:
+        handle.write(probe_cells(netlist_text))
+    deck = flatten_deck(os.path.join(BENCHES, "model_blocks.sp"), header, netlist, cells).splitlines()
+    end = max(index for index, line in enumerate(deck) if line.strip().lower() == ".end")
+    deck[end:end] = [".include core_probe.sp"] + blocks_control(pair, quad)
+    log = run_ngspice(folder, "model_blocks", "\n".join(deck) + "\n")
+
+    devices = {}
+    for line in log.splitlines():
+        match = DEVICE_LINE.match(line.strip())
+        if match:
+            try:
+                devices[(match.group(1).lower(), match.group(2).lower())] = float(match.group(3))
+            except ValueError:
+                raise BenchError(f"model_blocks printed {line.strip()}") from None
+    figures = read_figures(log)
+
+    def device_sum(fingers, parameter):
+        try:
+            return sum(abs(devices[(name.lower(), parameter)]) for name in fingers)
+        except KeyError as missing:
+            raise BenchError(f"model_blocks printed no {missing.args[0]}") from None
+
+    parameters = {}
+    parameters["pair_current_ua"] = 1e6 * numpy.mean([device_sum(pair[side], "id") for side in pair])
+    parameters["pair_gm_us"] = 1e6 * numpy.mean([device_sum(pair[side], "gm") for side in pair])
+    parameters["pair_gmb_us"] = 1e6 * numpy.mean([device_sum(pair[side], "gmbs") for side in pair])
+    parameters["quad_gm_us"] = 1e6 * numpy.mean([device_sum(fingers, "gm") for fingers in quad.values()])
+    parameters["quad_gmb_us"] = 1e6 * numpy.mean([device_sum(fingers, "gmbs") for fingers in quad.values()])
+    quad_current = 1e6 * numpy.mean([device_sum(fingers, "id") for fingers in quad.values()])
+
+    degeneration_current = figure(figures, "degeneration_current", "model_blocks")
+    if degeneration_current <= 0:
+        raise BenchError(f"degeneration current {degeneration_current:g} A flows the wrong way")
+    parameters["degeneration_kohm"] = 1e-3 * DEGENERATION_STEP / degeneration_current
+
+    offset = figure(figures, "code_32", "model_blocks")
+    stepped = figure(figures, "if_stepped", "model_blocks")
+    if stepped <= offset:
+        raise BenchError("the if nodes moved against the step current")
+    static_load_kohm = 1e-3 * (stepped - offset) / (2 * DC_STEP)
+
+    parameters["offset_static_mv"] = 1e3 * offset
+    for bit, code in TRIM_CODES.items():
+        level = figure(figures, f"code_{code}", "model_blocks")
+        weight = offset - level if bit == 5 else level - offset
+        parameters[f"trim_weight_{bit}_mv"] = 1e3 * weight
+
+    quad_record = tone.read_wrdata(os.path.join(folder, "quad_node.dat"))
+    admittance = 2 * node_admittance(quad_record["time"], quad_record["quad_node"], QUAD_PROBE_AMPLITUDE,
+                                     tone.RF_HZ, PROBE_WINDOW)
+    parameters["quad_source_capacitance_ff"] = 1e15 * admittance.imag / (2 * math.pi * tone.RF_HZ)
+
+    rf_record = tone.read_wrdata(os.path.join(folder, "rf_run.dat"))
+    node = tone.tone_amplitudes(rf_record["time"], rf_record["quad_node"], [tone.RF_HZ], PROBE_WINDOW)[0]
+    gate = tone.tone_amplitudes(rf_record["time"], rf_record["gate"], [tone.RF_HZ], PROBE_WINDOW)[0]
+    rf_transconductance = abs(admittance) * node / gate
+    parameters["tail_capacitance_ff"] = 1e15 * tail_capacitance(
+        1e-6 * parameters["pair_gm_us"], 1e-6 * parameters["pair_gmb_us"],
+        1e3 * parameters["degeneration_kohm"], rf_transconductance, tone.RF_HZ)
+
+    lo_record = tone.read_wrdata(os.path.join(folder, "lo_run.dat"))
+    lo_amplitude = tone.tone_amplitudes(lo_record["time"], lo_record["lo_gate"],
+                                        [tone.LO_HZ, 2 * tone.LO_HZ, 3 * tone.LO_HZ], LO_WINDOW)[0]
+    parameters["offset_switched_mv"] = 1e3 * window_mean(lo_record["time"], lo_record["if_node"], OFFSET_WINDOW)
+
+    # the step alone, as the difference of two runs with the same lo
+    step_record = tone.read_wrdata(os.path.join(folder, "lo_step.dat"))
+    time = step_record["time"]
+    response = step_record["if_node"] - numpy.interp(time, lo_record["time"], lo_record["if_node"])
+    time_constant, moved = step_time_constant(time, response, IF_STEP_START, IF_STEP_RISE)
+    if moved <= 0 or time_constant <= 0:
+        raise BenchError(f"the if step moved {1e3 * moved:.4g} mV with a time constant of {1e9 * time_constant:.4g} ns")
+    parameters["load_kohm"] = 1e-3 * moved / (2 * IF_STEP)
+    parameters["if_capacitance_ff"] = 1e15 * time_constant / (1e3 * parameters["load_kohm"])
+    for bit in range(6):
+        parameters[f"trim_weight_{bit}_mv"] *= parameters["load_kohm"] / static_load_kohm
+
+    extra = {
+        "lo_amplitude_mv": 1e3 * lo_amplitude,
+        "quad_current_ua": quad_current,
+        "pair_rf_transconductance_us": 1e6 * rf_transconductance,
+        "pair_dc_transconductance_us": parameters["pair_gm_us"] / (
+            1 + (parameters["pair_gm_us"] + parameters["pair_gmb_us"]) * parameters["degeneration_kohm"] * 1e-3 / 2),
+        "quad_source_conductance_us": 1e6 * admittance.real,
+        "if_time_constant_ns": 1e9 * time_constant,
+        "static_load_kohm": static_load_kohm,
+    }
+    return parameters, extra
+
+
+def comparator_parameters(folder, header, netlist):
+    cells = set(subcircuit_names(open(netlist).read()))
+    log = run_ngspice(folder, "model_comp", flatten_deck(os.path.join(BENCHES, "comp.sp"), header, netlist, cells))
+    figures = read_figures(log)
+    return {
+        "threshold_swap_low_mv": figure(figures, "offset_swap_low_mv", "comp.sp"),
+        "threshold_swap_high_mv": figure(figures, "offset_swap_high_mv", "comp.sp"),
+        "decision_ns": figure(figures, "decision_ns", "comp.sp"),
+    }
+
+
+# the model and the transistors
+
+def model_conversion(folder, parameters, lo_amplitude_mv, rf_amplitude_mv=1.0, name="model_gain"):
+    """The model's conversion gain in Icarus, fitted as the gain bench's record is."""
+    missing = [key for key in MODEL_PARAMETERS if key not in parameters]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    overrides = [f"-Phamix_model_gain.{key}={parameters[key]:.9g}" for key in MODEL_PARAMETERS]
+    overrides += [f"-Phamix_model_gain.lo_amplitude_mv={lo_amplitude_mv:.9g}",
+                  f"-Phamix_model_gain.rf_amplitude_mv={rf_amplitude_mv:.9g}"]
+    folder = os.path.abspath(folder)
+    program = os.path.join(folder, name + ".vvp")
+    record = os.path.join(folder, name + ".dat")
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "hamix_model_gain", "-o", program] + overrides + MODEL_SOURCES,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog: {compiled.stdout}{compiled.stderr}".strip())
+    if os.path.exists(record):
+        os.remove(record)
+    ran = subprocess.run(["vvp", "-n", program, f"+record={record}"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(ran.stdout + ran.stderr)
+    if ran.returncode != 0 or "$finish called" not in ran.stdout + ran.stderr:
+        raise BenchError(f"vvp {name} did not finish (exit {ran.returncode})")
+    return tone.conversion(tone.read_wrdata(record))
+
+
+def transistor_conversion(folder, header, netlist):
+    cells = set(subcircuit_names(open(netlist).read()))
+    log = run_ngspice(folder, "gain", flatten_deck(os.path.join(BENCHES, "gain.sp"), header, netlist, cells))
+    figures = read_figures(log)
+    code = figure(figures, "trim_code", "gain.sp")
+    changes = figure(figures, "trim_code_changes", "gain.sp")
+    if code != 32 or changes != 0:
+        raise BenchError(f"the gain run held code {code:g} with {changes:g} changes, not code 32")
+    return tone.conversion(tone.read_wrdata(os.path.join(folder, "gain.dat")))
+
+
+# parameter files
+
+def write_parameters(path, values):
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} = {value:.9g}\n")
+
+
+def read_values(path):
+    """Every line of a file of name = number lines, none left unread."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(open(path), 1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise BenchError(f"{path}:{number}: unparsed line")
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def read_parameters(path):
+    values = read_values(path)
+    missing = [name for name in MODEL_PARAMETERS + STIMULUS if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"{path}: {', '.join(bad)} not finite")
+    return values
+
+
+def report(figures, printed=None):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+        if printed is not None:
+            printed[name] = value
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this through signoff")
+    for name in names[1:]:
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name}: {os.environ[name]} not found")
+    return [os.environ[name] for name in names]
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in ("bench", "blocks"):
+        raise BenchError("usage: model.py bench|blocks")
+    folder, header, netlist = environment()
+    printed = {}
+
+    parameters, extra = block_parameters(folder, header, netlist)
+    parameters.update(comparator_parameters(folder, header, netlist))
+    values = {name: parameters[name] for name in MODEL_PARAMETERS}
+    values["lo_amplitude_mv"] = extra["lo_amplitude_mv"]
+    write_parameters(os.path.join(folder, "model_parameters.txt"), values)
+    report(values, printed)
+    report({name: value for name, value in extra.items() if name != "lo_amplitude_mv"}, printed)
+
+    model = model_conversion(folder, values, values["lo_amplitude_mv"])
+    report({"cg_db": model["cg_db"], "model_gate_mv": model["gate_mv"], "model_if_mv": model["if_mv"]}, printed)
+
+    if arguments[0] == "bench":
+        transistors = transistor_conversion(folder, header, netlist)
+        report({
+            "transistor_cg_db": transistors["cg_db"],
+            "transistor_gate_mv": transistors["gate_mv"],
+            "transistor_if_mv": transistors["if_mv"],
+            "cg_error_db": abs(model["cg_db"] - transistors["cg_db"]),
+        }, printed)
+
+    # for the long records, which read runs made at other temperatures
+    printed["temperature_c"] = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    printed["vdd_v"] = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    write_parameters(os.path.join(folder, "model_figures.txt"), printed)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, tone.MeasurementError, OSError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        sys.exit(1)

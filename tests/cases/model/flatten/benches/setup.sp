@@ -1,0 +1,2 @@
+.include ../spice/top.sp
+vsupply supply 0 {vdd}

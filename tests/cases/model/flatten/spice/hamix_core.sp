@@ -1,0 +1,1 @@
+this file must never be read

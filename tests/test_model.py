@@ -1,0 +1,247 @@
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model  # noqa: E402
+import tone  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+CORE = open(os.path.join(CASES, "core.spice")).read()
+
+
+def core_instances():
+    return model.instances(model.subcircuit(CORE, "hamix_core")[1])
+
+
+# netlist
+
+def test_pair_fingers_in_either_orientation():
+    pair = model.pair_devices(core_instances())
+    assert sorted(pair["p"]) == ["X0", "X1"]
+    assert sorted(pair["n"]) == ["X2", "X3"]
+
+
+def test_quad_fingers_grouped_into_four_devices():
+    quad = model.quad_devices(core_instances())
+    assert quad == {
+        ("logp", "quadp", "ifn"): ["X4", "X5"],
+        ("logn", "quadp", "ifp"): ["X6", "X7"],
+        ("logp", "quadn", "ifp"): ["X8", "X9"],
+        ("logn", "quadn", "ifn"): ["X10", "X11"],
+    }
+
+
+def test_missing_quad_device_fails():
+    found = [instance for instance in core_instances() if instance.name not in ("X10", "X11")]
+    with pytest.raises(model.BenchError):
+        model.quad_devices(found)
+
+
+def test_unequal_pair_sides_fail():
+    found = [instance for instance in core_instances() if instance.name != "X3"]
+    with pytest.raises(model.BenchError):
+        model.pair_devices(found)
+
+
+def test_continuation_and_comment_are_read():
+    ports, body = model.subcircuit(CORE, "hamix_bias")
+    assert ports == ["VDD", "VSS", "IREF", "VBN", "VBP", "VBPC", "VRFCM", "VLOCM"]
+    assert body == ["xreference tail_ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9.4 l=20"]
+    finger = [instance for instance in core_instances() if instance.name == "X3"][0]
+    assert finger.parameters["w"] == "10" and finger.nodes == ["tailn", "rfn", "quadn", "vss"]
+
+
+def test_missing_or_open_subcircuit_fails():
+    with pytest.raises(model.BenchError):
+        model.subcircuit(CORE, "hamix_comp")
+    with pytest.raises(model.BenchError):
+        model.subcircuit(".subckt hamix_core A B\nR1 A B 1k\n", "hamix_core")
+
+
+def test_probe_cells_bring_out_the_inner_nets():
+    text = model.probe_cells(CORE)
+    ports, body = model.subcircuit(text, "hamix_core_probe")
+    assert ports[-4:] == ["quadp", "quadn", "tailp", "tailn"]
+    assert len(body) == len(model.subcircuit(CORE, "hamix_core")[1])
+    _, copy = model.subcircuit(text, "hamix_degeneration_copy")
+    assert copy == ["X14 tailp tailn vss sky130_fd_pr__res_high_po_1p41 l=11.8"]
+
+
+def test_missing_degeneration_fails():
+    found = [instance for instance in core_instances() if instance.name != "X14"]
+    with pytest.raises(model.BenchError):
+        model.resistors_between(found, "tailp", "tailn")
+
+
+# decks
+
+def test_flatten_drops_cells_and_replaces_the_kit_call():
+    cells = set(model.subcircuit_names(CORE))
+    text = model.flatten_deck(os.path.join(CASES, "flatten", "benches", "deck.sp"), "/run/header.spice",
+                              "/run/cells.spice", cells, root="/project")
+    lines = text.splitlines()
+    assert lines[:3] == ["a deck to flatten", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param level=2m" in lines
+    assert not any("vdd=" in line for line in lines)
+    assert not any("never be read" in line or "hamix_core.sp" in line or "hamix_bias.sp" in line for line in lines)
+    assert '.model logic d_cosim simulation="/project/build/cosim/logic.so"' in lines
+    assert "vsupply supply 0 {vdd}" in lines
+    assert 'echo "/project"' in lines
+
+
+def test_flatten_fails_on_a_missing_include_or_two_kit_calls():
+    for name in ("missing.sp", "two_libraries.sp"):
+        with pytest.raises(model.BenchError):
+            model.flatten_deck(os.path.join(CASES, "flatten", "benches", name), "h", "n", {"hamix_core"})
+
+
+def test_figures_must_be_printed_and_finite():
+    figures = model.read_figures("cg_db = 12.5\nNote: something = else\nspread = nan\n")
+    assert model.figure(figures, "cg_db", "deck") == 12.5
+    with pytest.raises(model.BenchError):
+        model.figure(figures, "if_mv", "deck")
+    with pytest.raises(model.BenchError):
+        model.figure(figures, "spread", "deck")
+
+
+# waveform measurements
+
+def test_node_admittance_of_a_known_rc_node():
+    conductance, capacitance, amplitude = 350e-6, 70e-15, 200e-9
+    omega = 2 * math.pi * tone.RF_HZ
+    time = numpy.arange(0, 12e-9, 5e-12)
+    response = amplitude / complex(conductance, omega * capacitance)
+    voltage = abs(response) * numpy.sin(omega * time + math.atan2(response.imag, response.real)) + 0.47
+    admittance = model.node_admittance(time, voltage, amplitude, tone.RF_HZ, 8e-9)
+    assert admittance.real == pytest.approx(conductance, rel=1e-3)
+    assert admittance.imag / omega == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_node_admittance_needs_the_whole_window():
+    time = numpy.arange(0, 4e-9, 5e-12)
+    with pytest.raises(model.BenchError):
+        model.node_admittance(time, numpy.sin(time * 1e9), 1e-7, tone.RF_HZ, 8e-9)
+
+
+def step_record(time_constant, level, start=1e-9, rise=100e-12, stop=200e-9):
+    time = numpy.arange(0, stop, 0.1e-9)
+    # a ramp of length rise into a single pole, in closed form
+    def ramp_response(t):
+        t = numpy.clip(t, 0, None)
+        return t - time_constant * (1 - numpy.exp(-t / time_constant))
+    response = level * (ramp_response(time - start) - ramp_response(time - start - rise)) / rise
+    return time, response + 0.5e-3
+
+
+def test_step_time_constant_of_a_single_pole():
+    time, response = step_record(22e-9, 7.6e-3)
+    time_constant, moved = model.step_time_constant(time, response, 1e-9, 100e-12)
+    assert time_constant == pytest.approx(22e-9, rel=2e-3)
+    assert moved == pytest.approx(7.6e-3, rel=5e-4)
+    doubled, _ = model.step_time_constant(*step_record(44e-9, 7.6e-3, stop=400e-9), 1e-9, 100e-12)
+    assert doubled == pytest.approx(44e-9, rel=2e-3)
+
+
+def test_negative_step_gives_the_same_time_constant():
+    time, response = step_record(22e-9, -7.6e-3)
+    time_constant, moved = model.step_time_constant(time, response, 1e-9, 100e-12)
+    assert time_constant == pytest.approx(22e-9, rel=2e-3)
+    assert moved < 0
+
+
+def test_unsettled_or_flat_step_fails():
+    with pytest.raises(model.BenchError):
+        model.step_time_constant(*step_record(60e-9, 7.6e-3, stop=100e-9), 1e-9, 100e-12)
+    time = numpy.arange(0, 100e-9, 1e-9)
+    with pytest.raises(model.BenchError):
+        model.step_time_constant(time, numpy.full_like(time, 0.4), 1e-9, 100e-12)
+
+
+def test_window_mean_weights_uneven_steps():
+    time = numpy.array([0.0, 1.0, 1.5, 2.0, 4.0])
+    signal = numpy.array([9.0, 1.0, 1.0, 3.0, 3.0])
+    assert model.window_mean(time, signal, 3.0) == pytest.approx((0.5 + 1.0 + 6.0) / 3.0)
+
+
+def test_tail_capacitance_inverts_the_transconductance():
+    gm, gmb, degeneration = 329e-6, 65e-6, 3.0e3
+    capacitance = 128e-15
+    loop = (gm + gmb) * degeneration / 2
+    b = 2 * math.pi * tone.RF_HZ * capacitance * degeneration / 2
+    rf_transconductance = abs(gm * complex(1, b) / complex(1 + loop, b))
+    found = model.tail_capacitance(gm, gmb, degeneration, rf_transconductance, tone.RF_HZ)
+    assert found == pytest.approx(capacitance, rel=1e-9)
+    assert model.tail_capacitance(gm, gmb, degeneration, gm / (1 + loop), tone.RF_HZ) == 0.0
+
+
+def test_tail_capacitance_outside_its_range_fails():
+    for rf_transconductance in (150e-6, 330e-6):
+        with pytest.raises(model.BenchError):
+            model.tail_capacitance(329e-6, 65e-6, 3.0e3, rf_transconductance, tone.RF_HZ)
+
+
+# parameter files
+
+def test_parameter_file_round_trip(tmp_path):
+    values = model.read_parameters(os.path.join(CASES, "parameters.txt"))
+    assert values["load_kohm"] == pytest.approx(38.0609541)
+    path = tmp_path / "model_parameters.txt"
+    model.write_parameters(str(path), values)
+    assert model.read_parameters(str(path)) == pytest.approx(values)
+
+
+@pytest.mark.parametrize("name", ["parameters_missing.txt", "parameters_garbled.txt", "no_such_file.txt"])
+def test_bad_parameter_file_fails(name):
+    with pytest.raises(model.BenchError):
+        model.read_parameters(os.path.join(CASES, name))
+
+
+# the model's equations, against closed forms
+
+LOSSLESS = dict(
+    model.read_parameters(os.path.join(CASES, "parameters.txt")),
+    pair_current_ua=15.0, pair_gm_us=300.0, pair_gmb_us=60.0, degeneration_kohm=3.0,
+    quad_gm_us=150.0, quad_gmb_us=30.0, quad_source_capacitance_ff=0.01,
+    load_kohm=40.0, if_capacitance_ff=1.0, tail_capacitance_ff=0.0,
+)
+HARD_LO_MV = 4000.0
+
+
+@pytest.fixture(scope="module")
+def lossless_gain(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("lossless"))
+    return model.model_conversion(folder, LOSSLESS, HARD_LO_MV)["cg_db"]
+
+
+def test_hard_switched_gain_is_two_over_pi_gm_rl(lossless_gain):
+    transconductance = 300e-6 / (1 + 360e-6 * 3.0e3 / 2)
+    assert lossless_gain == pytest.approx(20 * math.log10(2 / math.pi * transconductance * 40e3), abs=0.05)
+
+
+def test_source_node_pole_at_the_rf_costs_3_db(tmp_path, lossless_gain):
+    capacitance = 1e15 * 2 * 180e-6 / (2 * math.pi * tone.RF_HZ)
+    gain = model.model_conversion(str(tmp_path), dict(LOSSLESS, quad_source_capacitance_ff=capacitance), HARD_LO_MV)
+    assert gain["cg_db"] - lossless_gain == pytest.approx(-3.01, abs=0.05)
+
+
+def test_if_pole_at_the_if_costs_3_db(tmp_path, lossless_gain):
+    capacitance = 1e15 / (2 * math.pi * tone.IF_HZ * 40e3)
+    gain = model.model_conversion(str(tmp_path), dict(LOSSLESS, if_capacitance_ff=capacitance), HARD_LO_MV)
+    assert gain["cg_db"] - lossless_gain == pytest.approx(-3.01, abs=0.05)
+
+
+def test_tail_capacitance_raises_the_gain_as_the_bench_inverts_it(tmp_path, lossless_gain):
+    transconductance = 300e-6 / (1 + 360e-6 * 3.0e3 / 2)
+    capacitance = 1e15 * model.tail_capacitance(300e-6, 60e-6, 3.0e3, 1.1 * transconductance, tone.RF_HZ)
+    gain = model.model_conversion(str(tmp_path), dict(LOSSLESS, tail_capacitance_ff=capacitance), HARD_LO_MV)
+    assert gain["cg_db"] - lossless_gain == pytest.approx(20 * math.log10(1.1), abs=0.05)
+
+
+def test_model_run_without_a_parameter_fails(tmp_path):
+    incomplete = {name: value for name, value in LOSSLESS.items() if name != "load_kohm"}
+    with pytest.raises(model.BenchError):
+        model.model_conversion(str(tmp_path), incomplete, HARD_LO_MV)

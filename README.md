@@ -52,7 +52,7 @@ make sim     # the typical conversion-gain transient on the schematic, figures p
 make test    # unit tests of the measurements, then signoff run on every configuration
 ```
 
-`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
+`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
 
 Longer runs stay outside CI and their records are committed:
 
@@ -62,12 +62,14 @@ Longer runs stay outside CI and their records are committed:
 | `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
 | `make gds` | the core's layout, build/gds/hamix_core.gds | |
 | `make plot` | doc/layout.png from the GDS | doc/layout.png |
+| `make model-compression` | the model bench's block simulations at tt, then the model from 0.1 to 300 mV at the gates | doc/records/model_compression.csv, doc/records/model_compression_point.csv |
+| `make model-temperature` | the block simulations and the model at every 5 C from -40 to 85 C at tt | doc/records/model_temperature.csv |
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
 
-At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows are the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which are not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) is caught. The LO rejection stretch row is printed as missed.
+At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows in that run were the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which were not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) was caught. The model, its bench, the project row model_cg and a second circuit fault aimed at it have been added since. Their single-bench runs at the three corners are in doc/model.rst, and no whole run has been made with them yet. The LO rejection stretch row is printed as missed.
 
 ## Design
 
@@ -80,8 +82,9 @@ At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's K
 | hamix_comp | spice/hamix_comp.sp | four pfet_01v8_lvt input swap gates (W 4 um, L 0.35 um), NMOS-input StrongARM latch with a weak tail, NAND SR latch cleared by RST_N, output inverter |
 | hamix_cal | rtl/hamix_cal.sv | enable synchroniser, two six-bit SAR passes, mean code rounded half up, CAL_SAT, comparator clock gate |
 | hamix | spice/hamix.sp | the top level, instances only, with the logic in d_cosim |
+| hamix_model | model/hamix_model.sv | real-number model of the mixer for Icarus, its parameters from block simulations at the corner |
 
-The comparator and the trim DAC have reference pages of their own, doc/comparator.rst and doc/trimdac.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
+The comparator, the trim DAC and the model have reference pages of their own, doc/comparator.rst, doc/trimdac.rst and doc/model.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
 
 ### Conversion gain
 
@@ -156,5 +159,7 @@ CLK may stop after CAL_DONE. The code is held in flops that need no clock, and t
 | core | benches/core.sp | core and LO network with the bias block, balun and LO, 1.5 us transient, probing nothing inside the core | cg_db, lo_rejection_db, gate_mv, if_mv |
 | comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
 | trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
+| model | benches/model.py, benches/model_blocks.sp | command bench: block simulations for the model's parameters, the model's gain in Icarus, and the gain transient beside it | every parameter, cg_db (model), transistor_cg_db, cg_error_db |
+| model_blocks | benches/model.py | the same without the gain transient, for the long records | every parameter, cg_db (model) |
 
-The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point and the mismatch records have their own tests in tests/.
+The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point, the mismatch records, the model bench's measurements and the model's equations have their own tests in tests/.
