@@ -25,7 +25,7 @@ module hamix_model_transconductor #(
     localparam real SLOPE_FACTOR = 1.0 + pair_gmb_us / pair_gm_us;
     localparam real DEGENERATION_V = SLOPE_FACTOR * pair_current_ua * degeneration_kohm * 1e-3;
 
-    real source_v = 0.0;
+    real source_v = 0.0, settled_v = 0.0;
 
     function automatic real hyperbolic_tangent(input real x);
         hyperbolic_tangent = (x > 20.0) ? 1.0 : (x < -20.0) ? -1.0 : ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
@@ -52,13 +52,15 @@ module hamix_model_transconductor #(
         share_at = hyperbolic_tangent((v - SLOPE_FACTOR * vs) / SLOPE_V);
     endfunction
 
+    // source voltage at DC, found only when the gate voltage moves
+    always @(rf_v) settled_v = pair_current_ua * degeneration_kohm * 1e-3 * share_for(rf_v);
+
     // source node, stepped exactly for the law linearised at each step
     // The drain current takes the source voltage at the middle of the step, where the held gate
-    // voltage belongs; the end of the step would lag it by half a step, 0.06 dB at 20 ps.
+    // voltage belongs; the end of the step would lag it by half a step, about 0.06 dB at 20 ps.
     always @(posedge tick) begin
-        real share, settled_v, conductance_us, time_constant_ps, previous_v;
+        real share, conductance_us, time_constant_ps, previous_v;
         share = share_at(rf_v, source_v);
-        settled_v = pair_current_ua * degeneration_kohm * 1e-3 * share_for(rf_v);
         conductance_us = 0.5 * SLOPE_FACTOR * pair_gm_us * (1.0 - share * share) + 1e3 / degeneration_kohm;
         time_constant_ps = 0.5 * tail_capacitance_ff / conductance_us * 1e3;
         previous_v = source_v;
