@@ -110,14 +110,14 @@ space := $(empty) $(empty)
 
 model-compression: setup $(GDS)
 	mkdir -p build doc/records
-	signoff sim signoff/hamix.toml model_blocks --corner tt --out build/model_compression > build/model_compression.log 2>&1 \
+	signoff sim model/hamix_records.toml model_blocks --corner tt --out build/model_compression > build/model_compression.log 2>&1 \
 	  || { cat build/model_compression.log; exit 1; }
 	python3 benches/model_records.py compression build/model_compression/spec/model_blocks/tt \
 	  doc/records/model_compression.csv doc/records/model_compression_point.csv
 
 model-temperature: setup $(GDS)
 	mkdir -p build doc/records
-	signoff sim signoff/hamix.toml model_blocks --corner tt --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 2 \
+	signoff sim model/hamix_records.toml model_blocks --corner tt --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 2 \
 	  --out build/model_temperature > build/model_temperature.log 2>&1; \
 	python3 benches/model_records.py temperature build/model_temperature/spec/model_blocks \
 	  doc/records/model_temperature.csv $(MODEL_TEMPERATURES)

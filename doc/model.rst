@@ -186,7 +186,7 @@ The model bench is a command bench in signoff/hamix.toml (``model``, running ``p
 4. runs benches/gain.sp itself, with the corner's header and netlist in place of its includes, and fits it the same way, which gives transistor_cg_db; the run must hold code 32;
 5. prints cg_error_db, the magnitude of the difference, and writes model_figures.txt.
 
-Any ngspice error, a log line that reports one, a missing record or figure, or a fit that fails stops the bench with a non-zero exit. A second command bench, ``model_blocks``, runs steps 1 to 3 alone for the long records.
+Any ngspice error, a log line that reports one, a missing record or figure, or a fit that fails stops the bench with a non-zero exit. A second command bench, ``model_blocks``, runs steps 1 to 3 alone for the long records. It lies in a configuration of its own, model/hamix_records.toml, which includes the sign-off configuration, so that CI does not run it.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +368,7 @@ Two rows hold these. model_cg_error (the specification's, at most 1 dB at every 
 Long records
 ------------
 
-Both records are model runs whose parameters come from the model bench's block simulations at tt (``signoff sim signoff/hamix.toml model_blocks --corner tt``), and both are in the model records folder with their generator.
+Both records are model runs whose parameters come from the model bench's block simulations at tt (``signoff sim model/hamix_records.toml model_blocks --corner tt``), and both are in the model records folder with their generator.
 
 ``make model-compression`` sweeps the input from 0.1 mV to 300 mV peak differential at the gates with one set of parameters at tt. The model's gain is 12.76 dB at 0.1 mV, falls by 0.07 dB at 30 mV, and its input 1 dB compression point is 112.2 mV. The compression bench gives 116.2 mV on the transistors with the extracted core at tt. The model holds no headroom limit, so its compression comes from the transconductor's law alone.
 

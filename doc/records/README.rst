@@ -12,7 +12,7 @@ The CSV files in this folder are generated and committed with their generator, b
      - columns
    * - model_compression.csv
      - ``make model-compression``
-     - ``signoff sim signoff/hamix.toml model_blocks --corner tt``, then the model in Icarus at each input level
+     - ``signoff sim model/hamix_records.toml model_blocks --corner tt``, then the model in Icarus at each input level
      - input level at the gates (mV peak differential), the model's conversion gain (dB)
    * - model_compression_point.csv
      - ``make model-compression``
@@ -20,7 +20,7 @@ The CSV files in this folder are generated and committed with their generator, b
      - the model's input 1 dB compression point (mV), its gain at 0.1 mV (dB)
    * - model_temperature.csv
      - ``make model-temperature``
-     - ``signoff sim signoff/hamix.toml model_blocks --corner tt --at temp=-40,...,85``, one run with its own block simulations at each temperature
+     - ``signoff sim model/hamix_records.toml model_blocks --corner tt --at temp=-40,...,85``, one run with its own block simulations at each temperature
      - temperature (C), the model's conversion gain at 1 mV (dB), and the parameters that set it
 
 A temperature whose run left no figures keeps a row of nan, and the target fails.
