@@ -18,8 +18,8 @@ module hamix_cal (
     logic       start;
     state_t     state;
     logic [2:0] bit_index;
-    logic [5:0] code_a;
-    logic       done;
+    logic [5:0] code, code_a;
+    logic       swapped, saturated, done;
     logic       decision_high;
     logic [5:0] decided;
     logic [6:0] code_sum;
@@ -41,7 +41,7 @@ module hamix_cal (
 
     // a set decision means the trial code left the IF high, so the trial bit is cleared
     assign decision_high = (state == PASS_B) ? ~compare : compare;
-    assign decided       = decision_high ? (trim & ~(6'd1 << bit_index)) : trim;
+    assign decided       = decision_high ? (code & ~(6'd1 << bit_index)) : code;
     assign code_sum      = {1'b0, code_a} + {1'b0, decided} + 7'd1;
 
     // two successive-approximation passes
@@ -49,41 +49,42 @@ module hamix_cal (
         if (!rst_n) begin
             state     <= IDLE;
             bit_index <= 3'd5;
-            trim      <= MIDSCALE;
+            code      <= MIDSCALE;
             code_a    <= MIDSCALE;
-            swap      <= 1'b0;
-            cal_sat   <= 1'b0;
+            swapped   <= 1'b0;
+            saturated <= 1'b0;
             done      <= 1'b0;
         end else if (start) begin
             state     <= PASS_A;
             bit_index <= 3'd5;
-            trim      <= MIDSCALE;
-            swap      <= 1'b0;
-            cal_sat   <= 1'b0;
+            code      <= MIDSCALE;
+            swapped   <= 1'b0;
+            saturated <= 1'b0;
             done      <= 1'b0;
         end else begin
             case (state)
                 PASS_A, PASS_B: begin
                     if (bit_index == 3'd0) begin
-                        if (decided == 6'd0 || decided == 6'd63) cal_sat <= 1'b1;
+                        if (decided == 6'd0 || decided == 6'd63) saturated <= 1'b1;
                         if (state == PASS_A) begin
                             code_a    <= decided;
-                            trim      <= MIDSCALE;
-                            swap      <= 1'b1;
+                            code      <= MIDSCALE;
+                            swapped   <= 1'b1;
                             bit_index <= 3'd5;
                             state     <= PASS_B;
                         end else begin
-                            trim  <= code_sum[6:1];
-                            swap  <= 1'b0;
-                            state <= FINISH;
+                            code    <= code_sum[6:1];
+                            swapped <= 1'b0;
+                            state   <= FINISH;
                         end
                     end else begin
-                        trim      <= decided | (6'd1 << (bit_index - 3'd1));
+                        code      <= decided | (6'd1 << (bit_index - 3'd1));
                         bit_index <= bit_index - 3'd1;
                     end
                 end
+                // one assignment to done, because a set and a clear in one step pulse it in an event simulator
                 FINISH: begin
-                    done  <= 1'b1;
+                    done  <= enable_sync;
                     state <= IDLE;
                 end
                 default: ;
@@ -92,9 +93,15 @@ module hamix_cal (
         end
     end
 
-    assign cal_done = done;
+    // The outputs take their reset values from RST_N itself. A simulator resets the flops only on an edge of
+    // RST_N or CLK, so without these gates a co-simulation that starts in reset with CLK static would leave
+    // the DAC code and flags at the flops' initial values.
+    assign trim     = rst_n ? code : MIDSCALE;
+    assign swap     = rst_n & swapped;
+    assign cal_sat  = rst_n & saturated;
+    assign cal_done = rst_n & done;
 
     // comparator clock gate, evaluating while clk is low
-    assign compare_clock = ~clk & (start | state == PASS_A | state == PASS_B);
+    assign compare_clock = rst_n & ~clk & (start | state == PASS_A | state == PASS_B);
 
 endmodule
