@@ -13,7 +13,7 @@ CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
 
-.PHONY: all setup cosim gds plot sim test unit signoff mismatch crossings clean
+.PHONY: all setup cosim gds plot sim test unit signoff mismatch model-calibration crossings clean
 
 all: setup cosim gds
 
@@ -69,6 +69,11 @@ mismatch: $(COSIM) $(GDS)
 	  python3 benches/mismatch.py collect build/signoff/hamix.sim.cal/spec/cal $$corner build/mismatch/records.csv || exit 1; \
 	done
 	python3 benches/mismatch.py table build/mismatch/records.csv doc/mismatch_records.rst
+
+# calibration of 1,000 drawn mixer and comparator offsets on the model with hamix_cal, outside CI
+model-calibration: setup
+	mkdir -p doc/records
+	python3 benches/logic/calibration_record.py doc/records/model_calibration.csv
 
 unit: setup
 	python3 -m pytest -q tests
