@@ -26,12 +26,12 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - A comparator clock that starts on the edge of the first trial code gives no precharge before the first sampled decision, and a stale MSB moves the mean code by about 3.5 steps.
      - serious
      - The comparator clock starts one cycle before pass A, so every sampled decision follows a full precharge.
-     - Cal bench over 10 mismatch samples. The logic bench, not built yet, is to check a precharge before every sampled decision.
+     - Cal bench over 10 mismatch samples, and the logic bench, which checks a full precharge and evaluate before every sampled decision of every case.
    * - R4
      - The quad's threshold mismatch shifts each pair's duty cycle and puts about 0.96 mV at the IF per mV of difference. Small quad devices give 6 mV sigma, and calibrating with a static quad gives about 50 mV sigma, enough to saturate a third of the passes.
      - serious
      - About 6 um2 per quad device, CAL_EN raised only once the LO runs, and CAL_SAT set when a pass ends at code 0 or 63.
-     - The cal bench prints the offset before trim over 10 samples.
+     - The cal bench prints the offset before trim over 10 samples. The logic bench runs saturating offsets of both signs and a late LO on the model.
    * - R5
      - CAL_DONE rose on the edge of the last code step, before the IF settles at slow_cold.
      - minor
@@ -41,7 +41,7 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - A CAL_EN pulse shorter than a clock period could be missed, and a second rising edge restarted the search with CAL_DONE still high.
      - minor
      - CAL_EN is a level held until CAL_DONE, its edge is detected after the synchroniser, and a restart clears CAL_DONE.
-     - The logic bench, not built yet.
+     - The logic bench's short, held and dropped enable cases and its restarts.
    * - R7
      - LO feedthrough comes from mismatch in the transconductor, so a bench without mismatch prints numerical residue.
      - minor
@@ -61,7 +61,7 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - Each pass ends half a step to the same side of its crossing, so a mean rounded down leaves up to 1.5 steps.
      - minor
      - The mean is rounded half up.
-     - offset_after_trim over 10 samples. The logic bench, not built yet, is to sweep the offset across the span.
+     - offset_after_trim over 10 samples, and the logic bench's sweep of the mixer offset across the span, held to one step below and half a step above the mean of the crossings.
    * - S1
      - A received carrier during calibration is trimmed in as offset. A carrier giving 3 mV at the gates makes a 12.4 mV tone at 2 MHz, half the clock rate, so both passes see alternating decisions and end at the same wrong code, leaving about 13 mV with CAL_DONE high and CAL_SAT low.
      - serious
@@ -71,7 +71,7 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - After one calibration CAL_DONE stays high. A second CAL_EN edge needs two or three clock periods to clear it, so a controller that reads CAL_DONE 100 ns after raising CAL_EN sees the old value and may drop CAL_EN before the search has started.
      - minor
      - CAL_DONE is cleared, and the code kept, whenever the synchronised CAL_EN is low. The controller must see CAL_DONE low before raising CAL_EN again.
-     - The logic bench, not built yet, is to run two calibrations in a row.
+     - The logic bench runs two calibrations in a row.
    * - T1
      - At slow_cold the IF common mode is 0.997 V. The comparator's swap gates then barely conduct (the nfet halves are off and the pfet halves subthreshold, about 110 kOhm against 4 kOhm at tt), and their mismatch turns the pair's kickback into an offset that SWAP does not cancel. The cal bench with 6 mismatch samples at slow_cold left 2.0 to 11.7 mV after trim, 2 of them above 5 mV.
      - serious
@@ -81,7 +81,7 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - The gain and compression benches ran at trim code 0, not mid-scale. The co-simulated asynchronous reset never fired, because RST_N started low with CLK static, so the flops kept Verilator's initial zero. The IF held -47 mV of DC at tt and the VDS margins were read 24 mV off.
      - serious
      - Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, so the reset sees a falling edge. The gain bench prints its trim code, whether the code moved during the record, and the IF DC level. Power-up with RST_N low from time zero joins the reset test of the logic.
-     - Gain bench (trim_code = 32, if_dc_mv near +0.6 mV, the half step of code 32). The logic's reset test is not built yet and is listed in the pending list.
+     - Gain bench (trim_code = 32, if_dc_mv near +0.6 mV, the half step of code 32). The logic's reset test in Icarus (logic_reset_unknown), which left 19 output bits unknown at power-up until the logic took its outputs' reset values from RST_N itself.
    * - T3
      - The bias settles through large gate loads on 0.5 to 2 uA nodes, and no bench showed its start-up from a ramp.
      - moderate
@@ -91,7 +91,7 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - The power row excludes the logic, whose co-simulation draws no supply current while CLK runs on after calibration.
      - minor
      - Stated beside the power figure. CLK may stop after CAL_DONE: the code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low. The logic's own power at 4 MHz is to come from the OpenROAD flow.
-     - power row (transistors only); the flow and the logic bench's stopped-clock case are not built yet and are listed in the pending list.
+     - power row (transistors only); the logic bench's stopped-clock case; the flow is not built yet and is listed in the pending list.
    * - T5
      - VRFCM, the balun centre tap and a cascode gate, had 5 fF and about 70 kOhm behind it, and carried 10.9 mV peak-to-peak at twice the LO frequency during the gain run at tt.
      - minor

@@ -52,7 +52,7 @@ make sim     # the typical conversion-gain transient on the schematic, figures p
 make test    # unit tests of the measurements, then signoff run on every configuration
 ```
 
-`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
+`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Icarus Verilog 13, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
 
 Longer runs stay outside CI and their records are committed:
 
@@ -60,6 +60,7 @@ Longer runs stay outside CI and their records are committed:
 |---|---|---|
 | `make mismatch` | the cal bench over 40 fixed-seed mismatch samples at tt and 20 at each of slow_cold and fast_hot | doc/mismatch.rst |
 | `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make model-calibration` | hamix_cal on the real-number model over 1,000 mixer and comparator offsets drawn with a fixed seed | doc/records/model_calibration.csv, summarised in doc/logic.rst |
 | `make gds` | the core's layout, build/gds/hamix_core.gds | |
 | `make plot` | doc/layout.png from the GDS | doc/layout.png |
 
@@ -67,7 +68,7 @@ Longer runs stay outside CI and their records are committed:
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
 
-At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows are the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which are not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) is caught. The LO rejection stretch row is printed as missed.
+At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows are the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which are not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) is caught. The logic bench and the logic's reset test have since been built and meet their rows in `signoff sim signoff/hamix.toml logic` (see doc/logic.rst); no whole run has been made since. The LO rejection stretch row is printed as missed.
 
 ## Design
 
@@ -141,7 +142,7 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
-CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice, so its own power, clocked at 4 MHz or stopped, is to come from the OpenROAD flow, which is not built yet.
+If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice, so its own power, clocked at 4 MHz or stopped, is to come from the OpenROAD flow, which is not built yet.
 
 ## Benches
 
@@ -156,5 +157,6 @@ CLK may stop after CAL_DONE. The code is held in flops that need no clock, and t
 | core | benches/core.sp | core and LO network with the bias block, balun and LO, 1.5 us transient, probing nothing inside the core | cg_db, lo_rejection_db, gate_mv, if_mv |
 | comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
 | trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
+| logic | benches/logic/run.py | hamix_cal on the real-number model in Icarus: precharge, short, held and dropped enables, restarts, two calibrations in a row, saturation, a late LO, a stopped clock, and every mixer offset across the span against comparator offsets to 15 mV; a reset test of hamix_cal alone | failures, reset_unknown_outputs |
 
-The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point and the mismatch records have their own tests in tests/.
+The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. The logic's outputs hold their reset values while RST_N is low in any case. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point and the mismatch records have their own tests in tests/.
