@@ -14,7 +14,7 @@ CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
 
-.PHONY: all setup cosim gds plots sim test unit signoff mismatch crossings flow model-compression model-temperature clean
+.PHONY: all setup cosim gds plots sim test unit signoff mismatch crossings flow model-compression model-temperature model-calibration clean
 
 all: setup cosim gds
 
@@ -78,6 +78,11 @@ mismatch: $(COSIM) $(GDS)
 	  python3 benches/mismatch.py collect build/signoff/hamix.sim.cal/spec/cal $$corner build/mismatch/records.csv || exit 1; \
 	done
 	python3 benches/mismatch.py table build/mismatch/records.csv doc/mismatch_records.rst
+
+# calibration of 1,000 drawn mixer and comparator offsets on the model with hamix_cal, outside CI
+model-calibration: setup
+	mkdir -p doc/records
+	python3 benches/logic/calibration_record.py doc/records/model_calibration.csv
 
 unit: setup
 	python3 -m pytest -q tests

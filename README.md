@@ -60,6 +60,7 @@ Longer runs stay outside CI and their records are committed:
 |---|---|---|
 | `make mismatch` | the cal bench over 40 fixed-seed mismatch samples at tt and 20 at each of slow_cold and fast_hot | doc/mismatch.rst |
 | `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make model-calibration` | hamix_cal on the real-number model over 1,000 mixer and comparator offsets drawn with a fixed seed | doc/records/model_calibration.csv, summarised in doc/logic.rst |
 | `make gds` | the core's layout, build/gds/hamix_core.gds | |
 | `make plot` | doc/layout.png from the GDS | doc/layout.png |
 | `make flow` | hamix_cal through the stock OpenROAD flow into build/flow, the script that the flow bench runs | doc/flow.rst |
@@ -145,7 +146,7 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
-CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.58 uW with CLK left running at 4 MHz after calibration and 0.7 nW of leakage with CLK stopped (doc/flow.rst).
+If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.58 uW with CLK left running at 4 MHz after calibration and 0.7 nW of leakage with CLK stopped (doc/flow.rst).
 
 ## Benches
 
@@ -161,7 +162,7 @@ CLK may stop after CAL_DONE. The code is held in flops that need no clock, and t
 | comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
 | trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
 | model | benches/model.py, benches/model_blocks.sp | command bench: block simulations for the model's parameters, the model's gain in Icarus, and the gain transient beside it | every parameter, cg_db (model), transistor_cg_db, cg_error_db |
-| model_blocks | benches/model.py | the same without the gain transient, for the long records | every parameter, cg_db (model) |
 | flow | flow/run.sh | hamix_cal through the stock OpenROAD flow on sky130hd, timed after routing at the slow and fast Liberty corners with a 5% derate, once and without the transistor corners | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2, power_uw, power_calibrated_uw |
+| logic | benches/logic/run.py | hamix_cal on the real-number model in Icarus: precharge, short, held and dropped enables, restarts, two calibrations in a row, saturation, a late LO, a stopped clock, and every mixer offset across the span against comparator offsets to 15 mV; a reset test of hamix_cal alone | failures, reset_unknown_outputs |
 
-The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point, the mismatch records, the model bench's measurements and the model's equations have their own tests in tests/.
+The transient benches start from the DC operating point at full supply, so that their records are not spent on the bias settling, which the startup bench covers. Every transient bench drives RST_N high at time zero and low from 10 ns to 200 ns, because the co-simulated flops reset only on an edge. The logic's outputs hold their reset values while RST_N is low in any case. benches/board.sp holds the bench balun (Q of 10 in every winding at 433.92 MHz) and the clock driver, which runs from its own supply so that it stays out of the power figure. The tone fit, the compression point, the mismatch records, the model bench's measurements, the model's equations and the logic bench's log reader have their own tests in tests/.
