@@ -83,6 +83,9 @@ The clock is 4 MHz on clk. Every figure is timed with a derate of 0.95 on early 
    * - rst_n
      - at most 10 ns to every flop's reset pin including recovery, no removal check
      - The release is asynchronous. With cal_en low every flop's next state equals its reset state, and with cal_en high only the synchroniser's first flop differs, so a release near a clock edge is safe. The bound keeps the reset's spread short.
+   * - rst_n to the outputs
+     - false path
+     - rst_n forces every output to its reset value through a gate while it is low, at least one clock period. Its release changes no output, because the flops behind the gates hold the same values by then.
    * - clk driver
      - buf_4
      - clock source of the chip
@@ -99,12 +102,12 @@ The clock is 4 MHz on clk. Every figure is timed with a derate of 0.95 on early 
      - 10 fF
      - the line to the controller
 
-OpenSTA infers a clock gating check only on a gate whose output reaches a register's clock pin, and compare_clock drives a port. The SDC therefore finds the gate behind the port's buffers (the netlist's NOR of clk and the inverted enable) and sets two data checks on it. OpenSTA pairs a data check's launch with the reference edge before it, so a setup multicycle of 1 and a hold multicycle of -1 move the checks to the falling edge after the launch and the rising edge of the launch itself, as the timing logs show. Both multicycle lines print STA-1551 (not a valid endpoint) in every session, because the pin becomes an endpoint only once the timing graph is built.
+OpenSTA infers a clock gating check only on a gate whose output reaches a register's clock pin, and compare_clock drives a port. The SDC therefore finds the gate behind the port's buffers and sets two data checks on each of its enable pins, one of which carries rst_n. OpenSTA pairs a data check's launch with the reference edge before it, so a setup multicycle of 1 and a hold multicycle of -1 move the checks to the falling edge after the launch and the rising edge of the launch itself, as the timing logs show. Both multicycle lines print STA-1551 (not a valid endpoint) in every session, because the pin becomes an endpoint only once the timing graph is built.
 
 Results
 -------
 
-From ``signoff sim signoff/hamix.toml flow``, which runs flow/run.sh once (the bench has no corners and its rows are listed at tt). The run took 2 min 43 s of wall time and 165 s of CPU time (151 s user, 14 s system), measured with /usr/bin/time around the command. The same figures came from two earlier runs of the same set-up (145 s and 147 s of CPU time).
+From ``signoff sim signoff/hamix.toml flow``, which runs flow/run.sh once (the bench has no corners and its rows are listed at tt), on the logic with its outputs gated by rst_n. The flow bench took about 165 s of CPU time per run in the runs before that change.
 
 .. list-table::
    :header-rows: 1
@@ -114,19 +117,19 @@ From ``signoff sim signoff/hamix.toml flow``, which runs flow/run.sh once (the b
      - fast
      - worst
    * - setup slack
-     - 1.767 ns
-     - 3.879 ns
-     - 1.767 ns
+     - 1.471 ns
+     - 3.779 ns
+     - 1.471 ns
    * - hold slack
-     - 0.637 ns
-     - 0.123 ns
-     - 0.123 ns
+     - 0.628 ns
+     - 0.120 ns
+     - 0.120 ns
    * - route violations
      -
      -
      - 0
 
-The worst setup path at both corners is the trim[5] output against its 5 ns budget, and the worst hold path is the synchroniser, enable_meta to enable_sync. The other checks below were read from the same routed design with the same SDC and parasitics, in further openroad sessions of one corner each.
+The worst setup path at both corners is the trim[5] output against its 5 ns budget, and the worst hold path is the synchroniser, enable_meta to enable_sync. The other checks below are from the same timing sessions.
 
 .. list-table::
    :header-rows: 1
@@ -134,31 +137,20 @@ The worst setup path at both corners is the trim[5] output against its 5 ns budg
    * - check
      - slow
      - fast
-   * - compare to the trim flops, setup
-     - 88.3 ns
-     - 93.2 ns
    * - clock gate enable, setup
-     - 122.0 ns
-     - 123.9 ns
+     - 123.0 ns
+     - 124.2 ns
    * - clock gate enable, hold
-     - 1.774 ns
-     - 0.482 ns
+     - 1.031 ns
+     - 0.236 ns
    * - compare_clock delay from clk, against 5 ns
-     - 3.706 ns
-     - 4.598 ns
-   * - cal_en to the synchroniser, against 10 ns
-     - 9.318 ns
-     - 9.81 ns
+     - 3.334 ns
+     - 4.517 ns
    * - rst_n to the reset pins with recovery, against 10 ns
-     - 9.420 ns
-     - 9.810 ns
-   * - cal_done and cal_sat, setup
-     - 122.4 ns
-     - 124.0 ns
+     - 9.299 ns
+     - 9.771 ns
 
-The clock tree's latency is 0.83 to 0.97 ns at slow and 0.30 to 0.35 ns at fast. At either corner report_check_types finds no pin over the Liberty's slew or capacitance limits (least slack 0.73 ns of slew at slow).
-
-The placed logic is 24 flops, 101 multi-input gates, 7 inverters (one on the clock), 21 buffers that the flow inserted at the ports and in repair, 7 clock buffers and 44 tap cells, 1607 um^2 of cells in a core of 3128 um^2 (51%).
+The cell area is 1700 um^2 with the tap cells.
 
 .. list-table::
    :header-rows: 1
@@ -166,14 +158,10 @@ The placed logic is 24 flops, 101 multi-input gates, 7 inverters (one on the clo
    * - power at tt, 4 MHz
      - value
    * - during calibration, data inputs at 0.1 transitions per clock period
-     - 20.8 uW
+     - 19.9 uW
    * - calibrated, clock running, data held
-     - 6.58 uW
-   * - of which the clock tree
-     - 2.70 uW
-   * - of which the flops' clock pins
-     - 3.88 uW
+     - 6.59 uW
    * - leakage
-     - 0.7 nW
+     - 0.8 nW
 
-The logic is co-simulated in the benches and draws no supply current there, so the supply power row covers the transistors only. With the clock left running after calibration the logic adds 6.58 uW at tt, and with the clock stopped only its leakage. The activity during calibration is OpenSTA's default and was not taken from a simulation.
+The logic is co-simulated in the benches and draws no supply current there, so the supply power row covers the transistors only. With the clock left running after calibration the logic adds 6.59 uW at tt, and with the clock stopped only its leakage. The activity during calibration is OpenSTA's default and was not taken from a simulation.

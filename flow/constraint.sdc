@@ -79,15 +79,18 @@ proc hamix_compare_clock_pins {} {
   return [list $clock_pins $enable_pins]
 }
 
-lassign [hamix_compare_clock_pins] gate_clock gate_enable
-set_data_check -fall_from $gate_clock -to $gate_enable -setup 0
-set_data_check -rise_from $gate_clock -to $gate_enable -hold 0
+# one check for each enable pin, since set_data_check takes a single pin; RST_N is one of them
+lassign [hamix_compare_clock_pins] gate_clock gate_enables
+foreach gate_enable $gate_enables {
+  set_data_check -fall_from $gate_clock -to $gate_enable -setup 0
+  set_data_check -rise_from $gate_clock -to $gate_enable -hold 0
+}
 
 # OpenSTA pairs a data check's launch with the reference edge before it. These move setup to the falling edge
 # after the launch and hold to the rising edge of the launch. Both print STA-1551, because the pin becomes an
 # endpoint only once the graph is built, and both take effect (the flow's timing log shows the edges).
-set_multicycle_path -setup 1 -to $gate_enable
-set_multicycle_path -hold -1 -to $gate_enable
+set_multicycle_path -setup 1 -to $gate_enables
+set_multicycle_path -hold -1 -to $gate_enables
 
 # enable synchroniser
 # cal_en is asynchronous. The bound keeps the line to the first flop short, which leaves the synchroniser
@@ -104,3 +107,8 @@ set_false_path -hold -from [get_ports cal_en]
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# rst_n also forces the outputs to their reset values through gates, so that they are known while it is low
+# before any flop has seen an edge. That path acts only while rst_n is held low, at least one clock period,
+# and its release changes no output, because the flops behind the gates hold the same reset values by then.
+set_false_path -from [get_ports rst_n] -to [get_ports {trim[*] swap cal_done cal_sat compare_clock}]
