@@ -6,7 +6,7 @@ The logic bench runs hamix_cal (rtl/hamix_cal.sv) in Icarus Verilog 13 against t
 Design
 ------
 
-benches/logic/hamix_pair.sv holds one hamix_cal, one hamix_model and one checker. The model runs with the typical figures of the trim DAC and comparator pages: bit weights of 1.562, 3.123, 6.246, 12.49, 24.98 and 49.97 mV, a decision 5 ns after the comparator clock edge, and the IF pole of 40 kOhm and 580 fF (23.2 ns). Its filter step is 5 ns, because RF is quiet and the LO need not be simulated. A comparator offset c with a swap residual r puts the thresholds at c + r with SWAP low and at -c + r with SWAP high. The clock runs at 4 MHz.
+benches/logic/hamix_pair.sv holds one hamix_cal, one hamix_model and one checker. The model runs with the typical figures of the trim DAC and comparator pages: bit weights of 1.582, 3.163, 6.326, 12.65, 25.31 and 50.61 mV (the typical step of 1.5816 mV times each bit's units), a decision 5 ns after the comparator clock edge, and the IF pole of 40 kOhm and 580 fF (23.2 ns). Its filter step is 5 ns, because RF is quiet and the LO need not be simulated. A comparator offset c with a swap residual r puts the thresholds at c + r with SWAP low and at -c + r with SWAP high. The clock runs at 4 MHz.
 
 The checker (class calibration_check in benches/logic/logic_bench.sv) keeps its own copy of the two-flop synchroniser and of both passes, fed with the decision that the logic samples at each edge. It expects the table's sequence: mid-scale at edge 3, pass A decisions at edges 4 to 9, SWAP and mid-scale at edge 9, inverted pass B decisions at edges 10 to 15, the mean rounded half up at edge 15, and CAL_DONE at edge 16. Its checks fall into these kinds.
 
@@ -34,7 +34,7 @@ The checker (class calibration_check in benches/logic/logic_bench.sv) keeps its 
    * - outcome
      - the case's own expectations (codes against a reference pair, counts of calibrations and CAL_DONE edges)
 
-Each pass ends less than one step below its crossing, so the mean rounded half up lies between one step below and half a step above the middle of the two crossings, which is the swap residual r. The bound widens this by twice the DAC's end-point non-linearity E and by the settling S of the largest code jump (the return to mid-scale, 49.97 mV) over half a period less one filter step. With a mean step of 1.5614 mV, E = 0.0047 mV and S = 0.283 mV, the IF must lie between r - 1.854 mV and r + 1.073 mV. A mean rounded down would reach r - 2.34 mV.
+Each pass ends less than one step below its crossing, so the mean rounded half up lies between one step below and half a step above the middle of the two crossings, which is the swap residual r. The bound widens this by twice the DAC's end-point non-linearity E and by the settling S of the largest code jump (the return to mid-scale, 50.61 mV) over half a period less one filter step. With the weights above, the IF must lie between r - 1.878 mV and r + 1.087 mV. A mean rounded down would reach about one and a half steps, r - 2.37 mV.
 
 Running the bench
 -----------------
@@ -56,7 +56,7 @@ The script exits non-zero, printing no figure, when Icarus is missing, a compile
 Cases
 -----
 
-Results from ``signoff sim signoff/hamix.toml logic --out build/scratch_logic``, which took 61 s of CPU. The residual column gives the IF less the swap residual after each calibration without CAL_SAT.
+Results from ``python3 benches/logic/run.py``, the bench's command, which took 89 s of CPU. The residual column gives the IF less the swap residual after each calibration without CAL_SAT.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Results from ``signoff sim signoff/hamix.toml logic --out build/scratch_logic``,
    * - precharge
      - two held calibrations (3.7 mV with a 5 mV comparator offset, -21.3 mV with -10 mV)
      - 13 comparator clock pulses each
-     - pass, 1130 checks, -0.99 to +0.56 mV
+     - pass, 1130 checks, -1.042 to -0.742 mV
    * - enable_short
      - CAL_EN pulses of 100 ns and 240 ns between two edges, and of 100 ns and 10 ns across one
      - a pulse no edge samples changes nothing; a sampled one runs a search to its end with CAL_DONE low
@@ -103,8 +103,8 @@ Results from ``signoff sim signoff/hamix.toml logic --out build/scratch_logic``,
      - pass, 1139 checks
    * - sweep
      - mixer offsets from -48 to +48 mV in 0.25 mV steps against comparator offsets of 0, +/-5, +/-10 and +/-15 mV, once without and once with a swap residual of +/-0.14 mV (5390 calibrations, CAL_EN at 48 phases)
-     - CAL_SAT where a pass leaves the span (930 calibrations), the residual bound everywhere else
-     - pass, 1308785 checks, -1.659 to +0.633 mV, 3760 to 3995 ns
+     - CAL_SAT where a pass leaves the span (870 calibrations), the residual bound everywhere else
+     - pass, 1308840 checks, -1.639 to +0.771 mV, 3760 to 3995 ns
 
 An enable dropped before CAL_DONE does not stop the search, which runs to its end and loads its code. The logic acts on CAL_EN two edges after it samples it, so an enable still sampled high at edge 14 lets CAL_DONE rise at edge 16 for one or two periods.
 
@@ -162,9 +162,9 @@ Model calibration record
    * - drawn comparator offsets
      - -15.6 to +17.0 mV, 5.0 mV sigma
    * - worst IF after calibration
-     - -1.526 mV (sample 914)
+     - -1.551 mV (sample 865)
    * - IF after calibration
-     - -0.38 mV mean, 0.51 mV sigma
+     - -0.39 mV mean, 0.51 mV sigma
    * - CAL_SAT set
      - 0 samples
    * - final codes
@@ -172,7 +172,7 @@ Model calibration record
    * - failed checker checks
      - 0
 
-The run took 11 s of CPU. The mean code lies between one step below and half a step above the middle of the two crossings, so the IF after calibration averages about a quarter step (0.39 mV) below zero.
+The run took 17 s of CPU. The mean code lies between one step below and half a step above the middle of the two crossings, so the IF after calibration averages about a quarter step (0.39 mV) below zero.
 
 Simulator notes
 ---------------

@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-model/hamix_model.sv is a real-number SystemVerilog model of the mixer for Icarus (``iverilog -g2012``). It follows the signal through the same blocks as the circuit: the degenerated transconductor, the quad source nodes, the switching quad, the loads with the IF pole, the trim DAC with the offset at code 32, and the comparator. Every parameter comes from a block simulation of its own at the corner, made by the model bench, and none is taken from the whole-circuit gain transient that the model is compared with. The calibration logic's testbench is to run around the same module, with the same parameter names.
+model/hamix_model.sv is a real-number SystemVerilog model of the mixer for Icarus (``iverilog -g2012``). It follows the signal through the same blocks as the circuit: the degenerated transconductor, the quad source nodes, the switching quad, the loads with the IF pole, the trim DAC with the offset at code 32, and the comparator. Every parameter comes from a block simulation of its own at the corner, made by the model bench, and none is taken from the whole-circuit gain transient that the model is compared with. The logic bench runs the calibration logic around the same module.
 
 Design
 ------

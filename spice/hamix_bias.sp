@@ -36,8 +36,8 @@ cw_vlocm VLOCM VSS 5f
 xunit unit_ref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=26 mult=26 $ 26 copies of the dac unit fill one 0.5 uA sink; mult gives them the mismatch of 26 independent units
 xunit_cascode VBP VBPC unit_ref VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=26 mult=26 $ low-voltage cascode gives the units the dac's own VSD
 xdac_sink_cascode VBP VRFCM dac_sink VSS sky130_fd_pr__nfet_01v8 w=1.333 l=0.5 ad=0.387 as=0.387 pd=3.246 ps=3.246 $ pair replica, same VDS as the reference
-xdac_sink_top dac_sink IREF dac_sink_mid VSS sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.522 as=1.522 pd=11.08 ps=11.08 $ 0.5 uA
-xdac_sink_bottom dac_sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.25 l=20 ad=1.522 as=1.522 pd=11.08 ps=11.08
+xdac_sink_top dac_sink IREF dac_sink_mid VSS sky130_fd_pr__nfet_01v8 w=5.31 l=20 ad=1.540 as=1.540 pd=11.2 ps=11.2 $ 0.5 uA and 1.2% more, which keeps the trim span above 40.8 mV at low resistors and -40 C
+xdac_sink_bottom dac_sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.31 l=20 ad=1.540 as=1.540 pd=11.2 ps=11.2
 cw_vbp VBP VSS 10f
 
 * dac cascode bias
