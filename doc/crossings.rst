@@ -40,7 +40,7 @@ The three sign-off corners move process, supply, temperature and the passives to
 Running
 -------
 
-``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses. The tables below were made by ``make crossings`` on the sources of this commit, in about 5 minutes on 8 cores. The core is the extracted layout in every bench that holds it, as in sign-off.
+``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses. The tables below were made by ``make crossings``, in about 5 minutes on 8 cores, before the trim DAC's unit current was raised by 1.2%. The bias and trim DAC benches were then run again at the five crossings with the same settings, and their tables are from those runs. The comparator and core benches do not hold the DAC's sink, and the compression bench holds the DAC at code 32, where the change moves the IF by 0.01 mV. The core is the extracted layout in every bench that holds it, as in sign-off.
 
 The corner list replaces the corners of every row, so a row that bounds the typical corner alone is judged at the crossings too. Such a row (trimdac_span) is printed there and does not apply.
 
@@ -94,7 +94,7 @@ The residual and decision columns give the worst of the four samples, against th
 Trim DAC
 --------
 
-The figures are without mismatch, except one column that gives the worst of four mismatch samples. The step is the mean LSB at the differential IF, the span half the differential shift from code 0 to code 63.
+The figures are without mismatch, except one column that gives the worst of four mismatch samples. The step is the mean LSB at the differential IF, the span half the differential shift from code 0 to code 63. They come from the trim DAC bench at the crossings, run as ``make crossings`` runs it, after the DAC unit current was raised by 1.2% (see the note on the trim span at low resistors).
 
 .. list-table::
    :header-rows: 1
@@ -106,42 +106,42 @@ The figures are without mismatch, except one column that gives the worst of four
      - step error, 4 samples
      - INL
    * - ff_85c_1v62_res_high
-     - 1.837 mV
-     - 57.88 mV
-     - 0.0004 LSB
-     - 0.247 LSB
-     - 0.0004 LSB
+     - 1.860 mV
+     - 58.59 mV
+     - 0.0014 LSB
+     - 0.246 LSB
+     - 0.0011 LSB
    * - ff_85c_1v62_res_low
-     - 1.389 mV
-     - 43.74 mV
-     - 0.013 LSB
+     - 1.405 mV
+     - 44.26 mV
+     - 0.0046 LSB
      - 0.245 LSB
-     - 0.013 LSB
+     - 0.0046 LSB
    * - ss_m40c_1v62_res_low
-     - 1.289 mV
-     - 40.60 mV
+     - 1.306 mV
+     - 41.15 mV
      - 0.0003 LSB
-     - 0.336 LSB
+     - 0.335 LSB
      - 0.0002 LSB
    * - ss_85c_1v62_res_high
-     - 1.797 mV
-     - 56.60 mV
-     - 0.0014 LSB
-     - 0.240 LSB
-     - 0.0013 LSB
-   * - ss_85c_1v62_res_low
-     - 1.359 mV
-     - 42.82 mV
+     - 1.820 mV
+     - 57.32 mV
      - 0.0015 LSB
-     - 0.237 LSB
+     - 0.239 LSB
      - 0.0010 LSB
+   * - ss_85c_1v62_res_low
+     - 1.376 mV
+     - 43.34 mV
+     - 0.0013 LSB
+     - 0.236 LSB
+     - 0.0011 LSB
 
-The step error row (at most 0.5 LSB) is met at every crossing. The span row at every corner (at least 40.8 mV) is missed at ss_m40c_1v62_res_low with 40.60 mV, and with 40.40 to 40.96 mV over its four samples. The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 40.6 to 57.9 mV, or -15% to +21% of the specification's 48 mV, against the 15% that the architecture expects. At low resistors and -40 C the span still holds the worst mixer offset before trim and the worst comparator threshold of the mismatch records (16.5 mV and 10.1 mV) with 14 mV to spare. The case is listed in the pending list. At ff, 85 C, 1.62 V with high resistors the step is 1.84 mV, so the one step that the after-trim offset budget allows for grows from 1.52 mV to 1.84 mV there.
+The step error row (at most 0.5 LSB) is met at every crossing, and so is the span row at every corner (at least 40.8 mV), with 41.15 mV at ss_m40c_1v62_res_low and 40.94 to 41.51 mV over its four samples. Before the unit current was raised, that crossing gave 40.60 mV and missed the row. The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 41.1 to 58.6 mV, or -14% to +22% of the specification's 48 mV. At low resistors and -40 C the span holds the worst mixer offset before trim and the worst comparator threshold of the mismatch records (16.5 mV and 10.1 mV) with 14 mV to spare. At ff, 85 C, 1.62 V with high resistors the step is 1.86 mV, so the one step that the after-trim offset budget allows for grows from 1.58 mV to 1.86 mV there.
 
 Bias
 ----
 
-The bias bench gives the operating point with the core, the trim DAC and the LO network as loads, without mismatch. The DAC unit row (19.16 to 19.94 nA) is met at every crossing.
+The bias bench gives the operating point with the core, the trim DAC and the LO network as loads, without mismatch, after the DAC unit current was raised by 1.2%. The DAC unit row (19.16 to 19.94 nA) is met at every crossing, with 19.86 nA at most.
 
 .. list-table::
    :header-rows: 1
@@ -157,47 +157,47 @@ The bias bench gives the operating point with the core, the trim DAC and the LO 
      - IF common mode
    * - ff_85c_1v62_res_high
      - 15.28 uA
-     - 19.44 nA
-     - 4.55 uA
+     - 19.69 nA
+     - 4.56 uA
      - 0.854 V
      - 1.110 V
-     - 0.686 V
+     - 0.685 V
      - 0.416 V
      - 0.929 V
    * - ff_85c_1v62_res_low
      - 15.37 uA
-     - 19.63 nA
+     - 19.86 nA
      - 4.64 uA
      - 0.789 V
      - 0.970 V
-     - 0.685 V
+     - 0.683 V
      - 0.498 V
      - 1.099 V
    * - ss_m40c_1v62_res_low
      - 14.83 uA
-     - 19.59 nA
+     - 19.85 nA
      - 4.59 uA
      - 0.887 V
      - 1.041 V
-     - 0.447 V
+     - 0.446 V
      - 0.296 V
-     - 1.151 V
+     - 1.152 V
    * - ss_85c_1v62_res_high
      - 15.21 uA
-     - 19.23 nA
-     - 4.53 uA
+     - 19.47 nA
+     - 4.54 uA
      - 0.876 V
      - 1.128 V
-     - 0.665 V
+     - 0.664 V
      - 0.421 V
      - 0.937 V
    * - ss_85c_1v62_res_low
      - 15.45 uA
-     - 19.43 nA
-     - 4.64 uA
+     - 19.66 nA
+     - 4.65 uA
      - 0.819 V
      - 1.004 V
-     - 0.663 V
+     - 0.662 V
      - 0.493 V
      - 1.100 V
 
