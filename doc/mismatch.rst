@@ -1,7 +1,7 @@
 Offset over mismatch
 ====================
 
-The IF offset is trimmed at power-up, so its spread before trim sets how much of the trim DAC's span is used, and its residue after trim is the specification's offset row. This record holds the cal bench over fixed-seed mismatch samples at three corners: 40 at tt and 20 each at slow_cold and fast_hot. It is made by ``make mismatch``, which runs ``signoff sim signoff/hamix.toml cal --corner CORNER --samples N`` for each corner and collects every sample's figures with benches/mismatch.py into doc/mismatch_records.rst. Sample N uses seed N, so samples 1 to 10 are the ones that ``signoff run`` judges. The core in these runs is the one that signoff/hamix.toml simulates (see the README for whether that is the extracted layout).
+The IF offset is trimmed at power-up, so its spread before trim sets how much of the trim DAC's span is used, and its residue after trim is the specification's offset row. This record holds the cal bench over fixed-seed mismatch samples at three corners: 40 at tt and 20 each at slow_cold and fast_hot. It is made by ``make mismatch``, which runs ``signoff sim signoff/hamix.toml cal --corner CORNER --samples N`` for each corner and collects every sample's figures with benches/mismatch.py into doc/mismatch_records.rst. Sample N uses seed N, so samples 1 to 10 are the ones that ``signoff run`` judges. The core in these runs is the one that signoff/hamix.toml simulates (see the README for whether that is the extracted layout). The record was made with the extracted core before two later changes: the trim DAC's unit current was raised by 1.2%, which scales each step by the same amount, and the logic's outputs were gated by RST_N, after which the cal bench at tt gave the same codes in its 10 samples. The CI run named in the datasheet repeats samples 1 to 10 at each corner on the present design.
 
 Offset before trim
 ------------------

@@ -151,7 +151,7 @@ def project_copy(tmp_path, patch=None):
 
 
 def typical_bound():
-    weights = [1.562, 3.123, 6.246, 12.49, 24.98, 49.97]
+    weights = [1.582, 3.163, 6.326, 12.65, 25.31, 50.61]
 
     def shift(code):
         return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) - weights[5]
