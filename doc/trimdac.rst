@@ -1,7 +1,7 @@
 Trim DAC
 ========
 
-hamix_trimdac (spice/hamix_trimdac.sp) shifts the IF by RL Iu (2 code - 63) with six binary-weighted cascoded PMOS sources of Iu = 19 nA, each steered to IFP when its bit is set and to IFN when it is clear. The unit current is mirrored from IREF by hamix_bias, so the span follows the load resistance over corners.
+hamix_trimdac (spice/hamix_trimdac.sp) shifts the IF by RL Iu (2 code - 63) with six binary-weighted cascoded PMOS sources of Iu = 19.8 nA, each steered to IFP when its bit is set and to IFN when it is clear. The unit current is mirrored from IREF by hamix_bias, so the span follows the load resistance over corners.
 
 Testbench
 ---------
@@ -25,7 +25,7 @@ benches/trimdac.sp runs the DAC from its real reference, hamix_bias with IREF of
 Results
 -------
 
-On the schematic, from ``signoff sim signoff/hamix.toml trimdac --corner CORNER``, without mismatch and over 10 mismatch samples.
+On the schematic, from the clean-clone CI run on commit 983a385 (``signoff run signoff/hamix.toml``), without mismatch and over 10 mismatch samples, after the unit current was raised by 1.2% (see the note on the trim span at low resistors).
 
 .. list-table::
    :header-rows: 1
@@ -37,22 +37,22 @@ On the schematic, from ``signoff sim signoff/hamix.toml trimdac --corner CORNER`
      - step error, 10 samples
      - INL, 10 samples
    * - tt
-     - 1.562 mV
-     - 49.19 mV
+     - 1.582 mV
+     - 49.82 mV
      - 0.001 LSB
-     - 0.030 to 0.294 LSB
-     - 0.156 LSB
+     - 0.039 to 0.278 LSB
+     - 0.140 LSB
    * - slow_cold
-     - 1.712 mV
-     - 53.91 mV
-     - 0.002 LSB
-     - 0.035 to 0.356 LSB
-     - 0.189 LSB
+     - 1.735 mV
+     - 54.66 mV
+     - 0.001 LSB
+     - 0.047 to 0.337 LSB
+     - 0.169 LSB
    * - fast_hot
-     - 1.391 mV
-     - 43.82 mV
-     - 0.003 LSB
-     - 0.027 to 0.258 LSB
-     - 0.137 LSB
+     - 1.408 mV
+     - 44.35 mV
+     - 0.010 LSB
+     - 0.034 to 0.244 LSB
+     - 0.122 LSB
 
-Three project rows hold these. trimdac_step_error bounds the step error at 0.5 LSB over the samples at every corner, which is the non-linearity that the after-trim offset budget carries. trimdac_span holds the typical span within 5% of the specification's 48 mV (45.6 to 50.4 mV). At typical the loads are nominal and the span rests on the unit current alone, while the architecture leaves a spread of about 15% over corners to the loads. trimdac_span_corners requires at least 40.8 mV, 48 mV less that 15%, at every corner, which is the span that the offset budget counts on at low resistors. The crossings, where that row is missed by 0.2 mV at ss, -40 C, 1.62 V with low resistors, are in the corner crossings document.
+Three project rows hold these. trimdac_step_error bounds the step error at 0.5 LSB over the samples at every corner, which is the non-linearity that the after-trim offset budget carries. trimdac_span holds the typical span within 5% of the specification's 48 mV (45.6 to 50.4 mV). At typical the loads are nominal and the span rests on the unit current alone, while the architecture leaves a spread of about 15% over corners to the loads. trimdac_span_corners requires at least 40.8 mV, 48 mV less that 15%, at every corner, which is the span that the offset budget counts on at low resistors. The crossings, where the lowest span is 41.15 mV at ss, -40 C, 1.62 V with low resistors, are in the corner crossings document.

@@ -14,34 +14,40 @@ hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this commit, which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The least VDS figures, the offset before calibration and the comparator and DAC figures at the corners come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC and the comparator are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because four of the five blocks are not drawn. core_cg is judged on the extracted core alone. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at each corner that they name.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 983a385 (the sources of this commit, whose later changes are documents only), which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The least VDS figures, the offset before calibration, the model's parameters and the flow's figures come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC and the comparator are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because four of the five blocks are not drawn. core_cg is judged on the extracted core alone. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at each corner that they name. The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | conversion gain at 1 mV, whole mixer, extracted core | at least 10 dB at tt, 8 dB at every corner | 12.56 dB | 13.73 dB | 11.21 dB | gain |
 | conversion gain at 1 mV, extracted core alone (core_cg) | at least 8 dB | 12.63 dB | 13.78 dB | 11.28 dB | core |
+| conversion gain at 1 mV, model (model_cg, project) | at least 8 dB | 12.76 dB | 13.90 dB | 11.42 dB | model |
+| model against transistors, magnitude | at most 1 dB | 0.20 dB | 0.17 dB | 0.20 dB | model |
 | input 1 dB compression, peak differential at the gates | at least 30 mV | 116.2 mV | 106.2 mV | 122.4 mV | compression |
 | least quad VDS at the LO peak, 30 mV input | none | 527 mV | 257 mV | 815 mV | compression |
 | least pair VDS at the LO crossing, 30 mV input | none | 281 mV | 296 mV | 264 mV | compression |
-| IF offset after calibration, 10 samples | at most 5 mV | 0.84 mV worst | 1.49 mV worst | 0.84 mV worst | cal |
+| IF offset after calibration, 10 samples | at most 5 mV | 0.93 mV worst | 1.52 mV worst | 0.74 mV worst | cal |
 | IF offset before calibration at code 32, 10 samples | none | 12.4 mV worst | 12.9 mV worst | 11.3 mV worst | cal |
 | calibration time | at most 5 us | 3.78 us | 3.78 us | 3.78 us | cal |
 | supply power after calibration, transistors only | at most 90 uW at tt | 62.6 uW | 55.2 uW | 70.4 uW | cal |
-| bias start-up, tails and DAC unit within 1% after a 1 us ramp | at most 20 us | 13.67 us | 14.29 us | 13.31 us | startup |
+| bias start-up, tails and DAC unit within 1% after a 1 us ramp | at most 20 us | 13.47 us | 14.13 us | 13.49 us | startup |
+| logic bench failures, model with the RTL | 0 | 0 | | | logic |
+| unknown outputs after reset, Icarus | 0 | 0 | | | logic |
+| setup and hold slack, routed logic, slow and fast Liberty, 5% derate | at least 0 | 1.471 ns, 0.120 ns | | | flow |
+| route violations | 0 | 0 | | | flow |
 | LO rejection, 10 samples (stretch) | at least 40 dB | 19.3 dB worst | | | gain |
 | DSB input-referred noise at 2 MHz (stretch) | at most 30 nV/rtHz | 22.5 nV/rtHz | 20.3 nV/rtHz | 24.5 nV/rtHz | noise |
 | comparator swap residual, 10 samples (project) | at most 0.75 mV | 0.034 mV worst | 0.137 mV worst | 0.022 mV worst | comp |
 | comparator decision time, 10 samples (project) | at most 25 ns | 5.11 ns worst | 8.83 ns worst | 3.67 ns worst | comp |
-| trim DAC worst step error, 10 samples (project) | at most 0.5 LSB | 0.28 LSB worst | 0.34 LSB worst | 0.25 LSB worst | trimdac |
-| trim DAC half-span (project) | 45.6 to 50.4 mV at tt, at least 40.8 mV at every corner | 49.19 mV | 53.91 mV | 43.82 mV | trimdac |
-| DAC unit current (project) | 19.16 to 19.94 nA | 19.55 nA | 19.48 nA | 19.66 nA | bias |
+| trim DAC worst step error, 10 samples (project) | at most 0.5 LSB | 0.28 LSB worst | 0.34 LSB worst | 0.24 LSB worst | trimdac |
+| trim DAC half-span (project) | 45.6 to 50.4 mV at tt, at least 40.8 mV at every corner | 49.82 mV | 54.66 mV | 44.35 mV | trimdac |
+| DAC unit current (project) | 19.16 to 19.94 nA | 19.80 nA | 19.75 nA | 19.90 nA | bias |
 | VRFCM ripple during the gain run (project) | at most 3 mV | 2.25 mV | 2.12 mV | 2.40 mV | gain |
 
-The run took 11 min 15 s of wall time on 8 cores and 83 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run`.
+The run took 17 min 2 s of wall time on 8 cores and 103 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run`.
 
-The offset before calibration is read at code 32, which sends one unit more to IFP than to IFN and so adds half a step (+0.52 to +0.60 mV in the runs without mismatch) to every figure. The power figure covers the transistors only (see Calibration). The LO rejection without mismatch is 50.8 to 52.8 dB at the three corners, the drawn core's own imbalance, and the stretch row is judged on the mismatch samples alone. The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase. An enable edge just after a clock edge adds up to one clock period (250 ns). The tail current moves from 14.80 uA at slow_cold to 15.33 uA at fast_hot (bias bench), 2.2% above the architecture's 15 uA there, and no row holds it.
+The offset before calibration is read at code 32, which sends one unit more to IFP than to IFN and so adds half a step (+0.53 to +0.60 mV in the runs without mismatch) to every figure. The power figure covers the transistors only. The logic adds 6.59 uW at tt with CLK left running after calibration and 0.8 nW of leakage with CLK stopped (flow bench), 69.2 uW in all with the clock running. The LO rejection without mismatch is 50.8 to 52.8 dB at the three corners, the drawn core's own imbalance, and the stretch row is judged on the mismatch samples alone. The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase, and the logic bench gives 3.76 to 4.00 us over every phase. The tail current moves from 14.75 uA at slow_cold to 15.36 uA at fast_hot (bias bench), 2.4% above the architecture's 15 uA there, and no row holds it.
 
-The cal bench over 80 mismatch samples (40 at tt, 20 at each extreme corner) is recorded in doc/mismatch.rst: the offset after calibration is at most 1.49 mV, no pass saturates, and the quad's threshold mismatch gives about 98% of the offset's variance before calibration. The block benches at five crossings of process, supply, temperature and passives are recorded in doc/crossings.rst, where the trim span at slow transistors, -40 C, 1.62 V and low resistors misses its project row by 0.2 mV (listed in signoff/pending).
+The cal bench over 80 mismatch samples (40 at tt, 20 at each extreme corner) is recorded in doc/mismatch.rst: the offset after calibration is at most 1.49 mV, no pass saturates, and the quad's threshold mismatch gives about 98% of the offset's variance before calibration. That record predates the 1.2% rise of the DAC unit current. The block benches at five crossings of process, supply, temperature and passives are recorded in doc/crossings.rst, and every row holds there. The model's long records (gain against level and temperature, 1,000 calibrations) are in doc/model.rst and doc/logic.rst.
 
 ## Use
 
@@ -52,7 +58,7 @@ make sim     # the typical conversion-gain transient on the schematic, figures p
 make test    # unit tests of the measurements, then signoff run on every configuration
 ```
 
-`make` installs the Python packages that the measurements import (numpy, pytest), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, OpenROAD, Yosys, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
+`make` installs the Python packages that the measurements import (numpy, pytest) and the plotting package (matplotlib, in `$PYTHON_EXE`), builds the co-simulation library from the SystemVerilog with `ngspice vlnggen`, and draws the core's GDS with layout/hamix_core.py. The machine must already hold ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the SKY130A PDK under `$PDK_ROOT`, OpenROAD, Yosys, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), and `signoff`. `make sim` runs the gain bench in plain ngspice on the schematic of every block and leaves out the LO rejection, which a run without mismatch cannot give; signoff runs the same bench on the extracted core.
 
 Longer runs stay outside CI and their records are committed:
 
@@ -62,16 +68,16 @@ Longer runs stay outside CI and their records are committed:
 | `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
 | `make model-calibration` | hamix_cal on the real-number model over 1,000 mixer and comparator offsets drawn with a fixed seed | doc/records/model_calibration.csv, summarised in doc/logic.rst |
 | `make gds` | the core's layout, build/gds/hamix_core.gds | |
-| `make plot` | doc/layout.png from the GDS | doc/layout.png |
+| `make plots` | the gain, compression and cal benches at tt, then doc/plots.py, which draws the datasheet's curves from them, the committed records and the GDS | doc/*.png |
 | `make flow` | hamix_cal through the stock OpenROAD flow into build/flow, the script that the flow bench runs | doc/flow.rst |
-| `make model-compression` | the model bench's block simulations at tt, then the model from 0.1 to 300 mV at the gates | doc/records/model_compression.csv, doc/records/model_compression_point.csv |
+| `make model-compression` | the model bench's block simulations at tt (bench model_blocks in model/hamix_records.toml, outside CI), then the model from 0.1 to 300 mV at the gates | doc/records/model_compression.csv, doc/records/model_compression_point.csv |
 | `make model-temperature` | the block simulations and the model at every 5 C from -40 to 85 C at tt | doc/records/model_temperature.csv |
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
 
-At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix ends SIGNOFF OPEN. Its open rows in that run were the model's agreement, the logic bench, the logic's reset test and the flow's three rows, which were not built yet, and its circuit fault (the LON coupling capacitor on the LOGP line) was caught. The model, its bench, the project row model_cg and a second circuit fault aimed at it have been added since. Their single-bench runs at the three corners are in doc/model.rst, and no whole run has been made with them yet. The LO rejection stretch row is printed as missed.
+In the run named under Results both configurations end SIGNOFF PASS. hamix_core has zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix meets every binding row and every project row, and its three planted faults are caught: the LON coupling capacitor on the LOGP line (a circuit slip, caught by cg_typical), the bias reference device drawn twice as wide (a circuit slip that halves the tails and takes the model's gain to 6.7 dB at fast_hot, caught by model_cg) and the calibration mean rounded down (a logic slip, caught by logic_failures). The LO rejection stretch row is printed as missed, and signoff/pending lists it.
 
 ## Design
 
@@ -80,13 +86,13 @@ At this commit hamix_core ends SIGNOFF PASS, with zero DRC errors in the kit's K
 | hamix_bias | spice/hamix_bias.sp | low-voltage cascode mirror from IREF to the tail gate VBN, replica columns for VRFCM and VLOCM, 1 pF MIM decoupling of VRFCM, PMOS unit reference for VBP and VBPC |
 | hamix_core | spice/hamix_core.sp, layout/hamix_core.py | nfet_01v8 pair (W 40 um, L 0.5 um) on two long-channel tail sinks of 8 um fingers, 3.0 kOhm res_high_po degeneration (W 1.41 um) between the sources, nfet_01v8_lvt quad (W 10 um, L 0.6 um), 40 kOhm res_high_po loads in six 2.85 um segments each, dummies |
 | hamix_lonet | spice/hamix_lonet.sp | 1 pF MIM coupling capacitors, 100 kOhm bias resistors from VLOCM, 2 pF MIM decoupling of VLOCM |
-| hamix_trimdac | spice/hamix_trimdac.sp | six binary-weighted cascoded PMOS sources of 19 nA units, each steered to IFP or IFN by its bit through its own inverters |
+| hamix_trimdac | spice/hamix_trimdac.sp | six binary-weighted cascoded PMOS sources of 19.8 nA units, each steered to IFP or IFN by its bit through its own inverters |
 | hamix_comp | spice/hamix_comp.sp | four pfet_01v8_lvt input swap gates (W 4 um, L 0.35 um), NMOS-input StrongARM latch with a weak tail, NAND SR latch cleared by RST_N, output inverter |
 | hamix_cal | rtl/hamix_cal.sv | enable synchroniser, two six-bit SAR passes, mean code rounded half up, CAL_SAT, comparator clock gate |
 | hamix | spice/hamix.sp | the top level, instances only, with the logic in d_cosim |
 | hamix_model | model/hamix_model.sv | real-number model of the mixer for Icarus, its parameters from block simulations at the corner |
 
-The comparator, the trim DAC and the model have reference pages of their own, doc/comparator.rst, doc/trimdac.rst and doc/model.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
+The datasheet is doc/datasheet.rst. The comparator, the trim DAC, the model, the logic bench and the logic's flow have reference pages of their own, doc/comparator.rst, doc/trimdac.rst, doc/model.rst, doc/logic.rst and doc/flow.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
 
 ### Conversion gain
 
@@ -128,9 +134,9 @@ layout/hamix_core.py draws the core with klayout.db from the kit's layers into a
 | LOP, LON | in | 400 mV peak differential | LO through 50 ohm per side, coupled on chip |
 | IFP, IFN | out | about VDD - 0.58 V | IF outputs, 0.5 pF each |
 | CLK | in | CMOS | 4 MHz calibration clock |
-| RST_N | in | CMOS | asynchronous reset, active low, which sets the code to mid-scale and clears the comparator's latch |
+| RST_N | in | CMOS | asynchronous reset, active low, which holds the code at mid-scale and the other outputs low while it is low and clears the comparator's latch |
 | CAL_EN | in | CMOS | level whose rising edge starts a calibration |
-| CAL_DONE | out | CMOS | calibration finished and code held, low whenever CAL_EN is low |
+| CAL_DONE | out | CMOS | calibration finished and code held, falls two or three CLK periods after CAL_EN falls |
 | CAL_SAT | out | CMOS | a pass ended at code 0 or 63 |
 | TRIM5 to TRIM0 | out | CMOS | trim code, for test |
 
@@ -146,7 +152,7 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
-If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.58 uW with CLK left running at 4 MHz after calibration and 0.7 nW of leakage with CLK stopped (doc/flow.rst).
+If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.59 uW with CLK left running at 4 MHz after calibration and 0.8 nW of leakage with CLK stopped (doc/flow.rst).
 
 ## Benches
 
@@ -161,7 +167,7 @@ If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its 
 | core | benches/core.sp | core and LO network with the bias block, balun and LO, 1.5 us transient, probing nothing inside the core | cg_db, lo_rejection_db, gate_mv, if_mv |
 | comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
 | trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
-| model | benches/model.py, benches/model_blocks.sp | command bench: block simulations for the model's parameters, the model's gain in Icarus, and the gain transient beside it | every parameter, cg_db (model), transistor_cg_db, cg_error_db |
+| model | benches/model.py, benches/model_blocks.sp, model/hamix_model_gain.sv | command bench: block simulations for the model's parameters, the model's gain in Icarus, and the gain transient beside it | every parameter, cg_db (model), transistor_cg_db, cg_error_db |
 | flow | flow/run.sh | hamix_cal through the stock OpenROAD flow on sky130hd, timed after routing at the slow and fast Liberty corners with a 5% derate, once and without the transistor corners | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2, power_uw, power_calibrated_uw |
 | logic | benches/logic/run.py | hamix_cal on the real-number model in Icarus: precharge, short, held and dropped enables, restarts, two calibrations in a row, saturation, a late LO, a stopped clock, and every mixer offset across the span against comparator offsets to 15 mV; a reset test of hamix_cal alone | failures, reset_unknown_outputs |
 
