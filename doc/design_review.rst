@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. No limit of the specification was eased.
+The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. V1 to V3 came later from the logic bench, its reset test and the corner crossings. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The architecture was reviewed twice before design work, by reading and hand calc
    * - T4
      - The power row excludes the logic, whose co-simulation draws no supply current while CLK runs on after calibration.
      - minor
-     - Stated beside the power figure. CLK may stop after CAL_DONE: the code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low. The logic's own power at 4 MHz is to come from the OpenROAD flow.
-     - power row (transistors only); the logic bench's stopped-clock case; the flow is not built yet and is listed in the pending list.
+     - Stated beside the power figure. CLK may stop after CAL_DONE: the code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low. The OpenROAD flow gives the logic's own power at tt as 6.59 uW with CLK running after calibration and 0.8 nW with CLK stopped.
+     - power row (transistors only); the logic bench's stopped-clock case; the flow bench's power figures.
    * - T5
      - VRFCM, the balun centre tap and a cascode gate, had 5 fF and about 70 kOhm behind it, and carried 10.9 mV peak-to-peak at twice the LO frequency during the gain run at tt.
      - minor
@@ -106,4 +106,19 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - (gm + gmb) Rdeg/2 is about 0.6, so the gain follows the pair's gm at about 0.6 of full sensitivity and spreads 2.5 dB over the corners.
      - note
      - A fair trade against headroom: stronger degeneration would need a larger load for the same gain, and the load drop is already at the headroom budget. The gain equation with its measured terms is in the README's design section, for the model.
-     - The model's agreement row, when the model is built.
+     - model_cg_error, met within 0.20 dB at every corner.
+   * - V1
+     - With RST_N low from time zero and CLK static, no flop of the logic sees an edge in a simulator, and the Icarus reset test left 10 output bits unknown with CLK low and 9 with CLK high.
+     - serious
+     - The outputs take their reset values from RST_N itself through gates (TRIM at 32, the others low). The flow's constraints treat those gated paths as false paths, since they act only while RST_N is low.
+     - logic_reset_unknown; the cal bench at tt gave the same codes after the change; the flow bench.
+   * - V2
+     - The last state of the search set CAL_DONE while the clear for a low enable reset it in the same step, and Icarus showed a zero-width CAL_DONE pulse on every enable dropped before the end.
+     - minor
+     - The last state writes CAL_DONE once, from the synchronised enable.
+     - logic bench, case enable_dropped.
+   * - V3
+     - At slow transistors, -40 C, 1.62 V and low resistors the trim span was 40.60 mV, under the 40.8 mV of trimdac_span_corners, because the span follows the loads and the unit current follows IREF.
+     - minor
+     - The DAC's reference sink is 1.2% wider, so every unit is 1.2% larger. The span there is 41.15 mV, and the typical span and the unit current stay inside their rows.
+     - trimdac_span, trimdac_span_corners and bias_dac_unit; the crossings record.
