@@ -14,7 +14,7 @@ hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 983a385 (the sources of this commit, whose later changes are documents only), which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The least VDS figures, the offset before calibration, the model's parameters and the flow's figures come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC and the comparator are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because four of the five blocks are not drawn. core_cg is judged on the extracted core alone. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at each corner that they name. The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 983a385, whose sources are those of this commit (the later changes are documents only), which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The least VDS figures, the offset before calibration, the model's parameters and the flow's figures come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC and the comparator are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because four of the five blocks are not drawn. core_cg is judged on the extracted core alone. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at each corner that they name. The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 98
 | DAC unit current (project) | 19.16 to 19.94 nA | 19.80 nA | 19.75 nA | 19.90 nA | bias |
 | VRFCM ripple during the gain run (project) | at most 3 mV | 2.25 mV | 2.12 mV | 2.40 mV | gain |
 
-The run took 17 min 2 s of wall time on 8 cores and 103 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run`.
+The run took 17 min 2 s of wall time on 8 cores and 103 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run`. A second clean-clone run, on commit eb41354 with the datasheet, gave every row value in values.csv the same and took 16 min 43 s and 100 CPU-minutes.
 
 The offset before calibration is read at code 32, which sends one unit more to IFP than to IFN and so adds half a step (+0.53 to +0.60 mV in the runs without mismatch) to every figure. The power figure covers the transistors only. The logic adds 6.59 uW at tt with CLK left running after calibration and 0.8 nW of leakage with CLK stopped (flow bench), 69.2 uW in all with the clock running. The LO rejection without mismatch is 50.8 to 52.8 dB at the three corners, the drawn core's own imbalance, and the stretch row is judged on the mismatch samples alone. The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase, and the logic bench gives 3.76 to 4.00 us over every phase. The tail current moves from 14.75 uA at slow_cold to 15.36 uA at fast_hot (bias bench), 2.4% above the architecture's 15 uA there, and no row holds it.
 
