@@ -212,7 +212,7 @@ The bench takes about 70 to 85 s of CPU time at each corner, of which the gain t
 Results
 -------
 
-From ``signoff sim signoff/hamix.toml model --corner CORNER``, without mismatch. cg_db comes from the model, transistor_cg_db from the gain transient with the extracted core, and every parameter from the block simulations with the extracted core and the schematics of the other blocks.
+From the model bench in the clean-clone CI run on commit 983a385 (``signoff run signoff/hamix.toml``), without mismatch. The single-bench runs made while the bench was built, before the trim DAC's unit current was raised by 1.2%, gave the same gains and every parameter but the offsets and trim weights. cg_db comes from the model, transistor_cg_db from the gain transient with the extracted core, and every parameter from the block simulations with the extracted core and the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -289,44 +289,44 @@ From ``signoff sim signoff/hamix.toml model --corner CORNER``, without mismatch.
      - 631
    * - offset_switched_mv
      - mV
-     - 0.566
-     - 0.597
-     - 0.519
+     - 0.575
+     - 0.608
+     - 0.527
    * - offset_static_mv
      - mV
-     - 0.681
-     - 0.709
-     - 0.627
+     - 0.690
+     - 0.719
+     - 0.634
    * - trim_weight_0_mv
      - mV
-     - 1.488
-     - 1.607
-     - 1.337
+     - 1.507
+     - 1.629
+     - 1.353
    * - trim_weight_1_mv
      - mV
-     - 2.976
-     - 3.213
-     - 2.673
+     - 3.015
+     - 3.257
+     - 2.705
    * - trim_weight_2_mv
      - mV
-     - 5.952
-     - 6.426
-     - 5.346
+     - 6.029
+     - 6.514
+     - 5.410
    * - trim_weight_3_mv
      - mV
-     - 11.905
-     - 12.851
-     - 10.692
+     - 12.058
+     - 13.028
+     - 10.821
    * - trim_weight_4_mv
      - mV
-     - 23.810
-     - 25.702
-     - 21.384
+     - 24.116
+     - 26.056
+     - 21.641
    * - trim_weight_5_mv
      - mV
-     - 47.619
-     - 51.403
-     - 42.769
+     - 48.231
+     - 52.111
+     - 43.282
    * - threshold_swap_low_mv
      - mV
      - -0.0079
