@@ -27,10 +27,6 @@ module hamix_model_transconductor #(
 
     real source_v = 0.0, settled_v = 0.0;
 
-    function automatic real hyperbolic_tangent(input real x);
-        hyperbolic_tangent = (x > 20.0) ? 1.0 : (x < -20.0) ? -1.0 : ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
-    endfunction
-
     function automatic real input_for(input real x);
         input_for = 0.5 * SLOPE_V * $ln((1.0 + x) / (1.0 - x)) + DEGENERATION_V * x;
     endfunction
@@ -49,7 +45,7 @@ module hamix_model_transconductor #(
     endfunction
 
     function automatic real share_at(input real v, input real vs);
-        share_at = hyperbolic_tangent((v - SLOPE_FACTOR * vs) / SLOPE_V);
+        share_at = $tanh((v - SLOPE_FACTOR * vs) / SLOPE_V);
     endfunction
 
     // source voltage at DC, found only when the gate voltage moves
@@ -107,11 +103,7 @@ module hamix_model_quad #(
 
     localparam real SLOPE_V = 0.5 * pair_current_ua / quad_gm_us;
 
-    function automatic real hyperbolic_tangent(input real x);
-        hyperbolic_tangent = (x > 20.0) ? 1.0 : (x < -20.0) ? -1.0 : ($exp(2.0 * x) - 1.0) / ($exp(2.0 * x) + 1.0);
-    endfunction
-
-    always @(lo_v or current_ua) switched_ua = current_ua * hyperbolic_tangent(lo_v / (2.0 * SLOPE_V));
+    always @(lo_v or current_ua) switched_ua = current_ua * $tanh(lo_v / (2.0 * SLOPE_V));
 
 endmodule
 
