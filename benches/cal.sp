@@ -12,7 +12,7 @@ rcal_en cal_en_source cal_en 1k
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(cal_en) v(cal_done) v(cal_sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vdd)
-tran 40p 4.6u 0 40p
+tran 60p 4.6u 0 60p
 let if = v(ifp) - v(ifn)
 meas tran offset_before avg if from=0.2u to=0.35u
 meas tran enable_time when v(cal_en)=0.9 rise=1
