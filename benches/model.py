@@ -30,6 +30,7 @@ MODEL_PARAMETERS = [
 STIMULUS = ["lo_amplitude_mv"]
 
 QUAD_PROBE_AMPLITUDE = 200e-9
+TAIL_PROBE_AMPLITUDE = 200e-9
 RF_PROBE_AMPLITUDE = 1.6e-3
 PROBE_RUN = 12.01e-9
 PROBE_WINDOW = 8e-9
@@ -308,17 +309,12 @@ def window_mean(time, signal, window):
     return numpy.sum((samples[1:] + samples[:-1]) / 2 * numpy.diff(points)) / (points[-1] - points[0])
 
 
-def tail_capacitance(gm, gmb, degeneration, rf_transconductance, frequency):
-    """Capacitance on each pair source node at which the degenerated pair, Rdeg / 2 against it on
-    each side, gives rf_transconductance:
-      |gm (1 + j b) / (1 + a + j b)| = Gm_rf,  a = (gm + gmb) Rdeg / 2,  b = 2 pi f Ctail Rdeg / 2."""
+def degenerated_transconductance(gm, gmb, degeneration, tail_capacitance, frequency):
+    """The model's law for the pair at one frequency, with Rdeg / 2 against Ctail on each side:
+      Gm = |gm (1 + j b) / (1 + a + j b)|,  a = (gm + gmb) Rdeg / 2,  b = 2 pi f Ctail Rdeg / 2."""
     loop = (gm + gmb) * degeneration / 2
-    low = gm / (1 + loop)
-    if not low <= rf_transconductance < gm:
-        raise BenchError(f"rf transconductance {1e6 * rf_transconductance:.4g} uS lies outside the degenerated "
-                         f"{1e6 * low:.4g} uS and the bare {1e6 * gm:.4g} uS")
-    squared = (rf_transconductance ** 2 * (1 + loop) ** 2 - gm ** 2) / (gm ** 2 - rf_transconductance ** 2)
-    return math.sqrt(max(squared, 0.0)) / (2 * math.pi * frequency * degeneration / 2)
+    bypass = 2 * math.pi * frequency * tail_capacitance * degeneration / 2
+    return abs(gm * complex(1, bypass) / complex(1 + loop, bypass))
 
 
 # block simulations
@@ -379,6 +375,15 @@ def blocks_control(pair, quad):
         "let quad_node = v(quadp) - v(quadn)",
         "wrdata quad_node.dat quad_node",
         f"alter @iquad[sin] = [ 0 0 {tone.RF_HZ:g} ]",
+    ]
+
+    # pair source nodes, a differential sine at the rf with the gates held by the balun
+    lines += [
+        f"alter @itail[sin] = [ 0 {TAIL_PROBE_AMPLITUDE:g} {tone.RF_HZ:g} ]",
+        f"tran 5p {PROBE_RUN:g} 0 5p",
+        "let tail_node = v(tailp) - v(tailn)",
+        "wrdata tail_node.dat tail_node",
+        f"alter @itail[sin] = [ 0 0 {tone.RF_HZ:g} ]",
     ]
 
     # transconductor at the rf, into the quad source nodes
@@ -477,9 +482,16 @@ def block_parameters(folder, header, netlist):
     node = tone.tone_amplitudes(rf_record["time"], rf_record["quad_node"], [tone.RF_HZ], PROBE_WINDOW)[0]
     gate = tone.tone_amplitudes(rf_record["time"], rf_record["gate"], [tone.RF_HZ], PROBE_WINDOW)[0]
     rf_transconductance = abs(admittance) * node / gate
-    parameters["tail_capacitance_ff"] = 1e15 * tail_capacitance(
-        1e-6 * parameters["pair_gm_us"], 1e-6 * parameters["pair_gmb_us"],
-        1e3 * parameters["degeneration_kohm"], rf_transconductance, tone.RF_HZ)
+
+    tail_record = tone.read_wrdata(os.path.join(folder, "tail_node.dat"))
+    tail_admittance = 2 * node_admittance(tail_record["time"], tail_record["tail_node"], TAIL_PROBE_AMPLITUDE,
+                                          tone.RF_HZ, PROBE_WINDOW)
+    parameters["tail_capacitance_ff"] = 1e15 * tail_admittance.imag / (2 * math.pi * tone.RF_HZ)
+    if parameters["tail_capacitance_ff"] <= 0:
+        raise BenchError(f"the pair source node reads {parameters['tail_capacitance_ff']:.4g} fF")
+    law_transconductance = degenerated_transconductance(
+        1e-6 * parameters["pair_gm_us"], 1e-6 * parameters["pair_gmb_us"], 1e3 * parameters["degeneration_kohm"],
+        1e-15 * parameters["tail_capacitance_ff"], tone.RF_HZ)
 
     lo_record = tone.read_wrdata(os.path.join(folder, "lo_run.dat"))
     lo_amplitude = tone.tone_amplitudes(lo_record["time"], lo_record["lo_gate"],
@@ -502,6 +514,8 @@ def block_parameters(folder, header, netlist):
         "lo_amplitude_mv": 1e3 * lo_amplitude,
         "quad_current_ua": quad_current,
         "pair_rf_transconductance_us": 1e6 * rf_transconductance,
+        "pair_rf_transconductance_law_us": 1e6 * law_transconductance,
+        "tail_conductance_us": 1e6 * tail_admittance.real,
         "pair_dc_transconductance_us": parameters["pair_gm_us"] / (
             1 + (parameters["pair_gm_us"] + parameters["pair_gmb_us"]) * parameters["degeneration_kohm"] * 1e-3 / 2),
         "quad_source_conductance_us": 1e6 * admittance.real,

@@ -45,8 +45,9 @@ xlogic_n logic compare vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=
 cifp ifp 0 0.5p
 cifn ifn 0 0.5p
 
-* differential probe currents, into quadp and ifp and out of quadn and ifn, idle until a run sets them
+* differential probe currents, into quadp, tailp and ifp and out of quadn, tailn and ifn, idle until a run sets them
 iquad quadn quadp dc 0 sin(0 0 433.92e6)
+itail tailn tailp dc 0 sin(0 0 433.92e6)
 iif ifn ifp dc 0 pulse(0 0 1n 100p 100p 1 2)
 
 * degeneration resistor copy, set to the tail voltage with 10 mV across it once the operating point is known

@@ -167,21 +167,31 @@ def test_window_mean_weights_uneven_steps():
     assert model.window_mean(time, signal, 3.0) == pytest.approx((0.5 + 1.0 + 6.0) / 3.0)
 
 
-def test_tail_capacitance_inverts_the_transconductance():
+def test_degenerated_law_without_bypass_is_the_dc_slope():
     gm, gmb, degeneration = 329e-6, 65e-6, 3.0e3
-    capacitance = 128e-15
-    loop = (gm + gmb) * degeneration / 2
-    b = 2 * math.pi * tone.RF_HZ * capacitance * degeneration / 2
-    rf_transconductance = abs(gm * complex(1, b) / complex(1 + loop, b))
-    found = model.tail_capacitance(gm, gmb, degeneration, rf_transconductance, tone.RF_HZ)
-    assert found == pytest.approx(capacitance, rel=1e-9)
-    assert model.tail_capacitance(gm, gmb, degeneration, gm / (1 + loop), tone.RF_HZ) == 0.0
+    found = model.degenerated_transconductance(gm, gmb, degeneration, 0.0, tone.RF_HZ)
+    assert found == pytest.approx(gm / (1 + (gm + gmb) * degeneration / 2), rel=1e-12)
 
 
-def test_tail_capacitance_outside_its_range_fails():
-    for rf_transconductance in (150e-6, 330e-6):
-        with pytest.raises(model.BenchError):
-            model.tail_capacitance(329e-6, 65e-6, 3.0e3, rf_transconductance, tone.RF_HZ)
+def test_degenerated_law_with_the_pole_at_the_rf():
+    # b = 1 at the rf: |gm (1 + j) / (1 + a + j)| with a = 1
+    gm, gmb, degeneration = 300e-6, 100e-6, 5.0e3
+    capacitance = 1 / (2 * math.pi * tone.RF_HZ * degeneration / 2)
+    found = model.degenerated_transconductance(gm, gmb, degeneration, capacitance, tone.RF_HZ)
+    assert found == pytest.approx(gm * math.sqrt(2) / math.sqrt(5), rel=1e-12)
+    assert found < gm
+
+
+def test_tail_probe_reads_the_capacitance_of_a_known_node():
+    # the bench's tail probe: a differential current into an rc pair, doubled to one side's admittance
+    capacitance, resistance, amplitude = 150e-15, 2.0e3, 200e-9
+    time = numpy.linspace(0, 12.01e-9, 4000)
+    side = complex(1 / resistance, 2 * math.pi * tone.RF_HZ * capacitance)
+    phasor = 2 * amplitude / side * complex(0, -1)
+    voltage = abs(phasor) * numpy.cos(2 * math.pi * tone.RF_HZ * time + math.atan2(phasor.imag, phasor.real))
+    admittance = 2 * model.node_admittance(time, voltage, amplitude, tone.RF_HZ, 8e-9)
+    assert admittance.imag / (2 * math.pi * tone.RF_HZ) == pytest.approx(capacitance, rel=1e-3)
+    assert admittance.real == pytest.approx(1 / resistance, rel=1e-3)
 
 
 # parameter files
@@ -234,11 +244,12 @@ def test_if_pole_at_the_if_costs_3_db(tmp_path, lossless_gain):
     assert gain["cg_db"] - lossless_gain == pytest.approx(-3.01, abs=0.05)
 
 
-def test_tail_capacitance_raises_the_gain_as_the_bench_inverts_it(tmp_path, lossless_gain):
+def test_tail_capacitance_raises_the_gain_as_the_law_says(tmp_path, lossless_gain):
+    capacitance = 130e-15
+    law = model.degenerated_transconductance(300e-6, 60e-6, 3.0e3, capacitance, tone.RF_HZ)
     transconductance = 300e-6 / (1 + 360e-6 * 3.0e3 / 2)
-    capacitance = 1e15 * model.tail_capacitance(300e-6, 60e-6, 3.0e3, 1.1 * transconductance, tone.RF_HZ)
-    gain = model.model_conversion(str(tmp_path), dict(LOSSLESS, tail_capacitance_ff=capacitance), HARD_LO_MV)
-    assert gain["cg_db"] - lossless_gain == pytest.approx(20 * math.log10(1.1), abs=0.05)
+    gain = model.model_conversion(str(tmp_path), dict(LOSSLESS, tail_capacitance_ff=1e15 * capacitance), HARD_LO_MV)
+    assert gain["cg_db"] - lossless_gain == pytest.approx(20 * math.log10(law / transconductance), abs=0.05)
 
 
 def test_model_run_without_a_parameter_fails(tmp_path):
