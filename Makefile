@@ -108,7 +108,7 @@ flow:
 
 # the model's long records, outside CI, from the model bench's block simulations at tt
 # A temperature whose run fails keeps a row of nan in its record and fails the target.
-MODEL_TEMPERATURES := $(shell seq -40 5 85)
+MODEL_TEMPERATURES := -40 -25 -10 5 20 35 50 65 85
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -122,9 +122,9 @@ model-compression: setup $(GDS)
 
 model-temperature: setup $(GDS)
 	mkdir -p build doc/records
-	signoff sim model/hamix_records.toml model_blocks --corner tt --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 2 \
+	signoff sim signoff/hamix.toml model --corner tt --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 3 \
 	  --out build/model_temperature > build/model_temperature.log 2>&1; \
-	python3 benches/model_records.py temperature build/model_temperature/spec/model_blocks \
+	python3 benches/model_records.py temperature build/model_temperature/spec/model \
 	  doc/records/model_temperature.csv $(MODEL_TEMPERATURES)
 
 clean:

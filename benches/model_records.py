@@ -8,7 +8,7 @@ import tone  # noqa: E402
 
 COMPRESSION_LEVELS_MV = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 30, 50, 70, 100, 130, 160, 200, 250, 300]
 TEMPERATURE_COLUMNS = [
-    "cg_db", "pair_current_ua", "pair_gm_us", "pair_gmb_us", "degeneration_kohm", "tail_capacitance_ff",
+    "cg_db", "transistor_cg_db", "cg_error_db", "pair_current_ua", "pair_gm_us", "pair_gmb_us", "degeneration_kohm", "tail_capacitance_ff",
     "quad_gm_us", "quad_source_capacitance_ff", "load_kohm", "if_capacitance_ff", "lo_amplitude_mv",
 ]
 
@@ -24,7 +24,7 @@ def compression_record(levels, gain_of):
 
 
 def temperature_record(folder, temperatures):
-    """One row for each asked temperature from the model_blocks runs under folder; a temperature
+    """One row for each asked temperature from the model bench's runs under folder; a temperature
     that has no run, or whose run left no figures, gives a row of nan and is named in the misses."""
     runs = {}
     for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:

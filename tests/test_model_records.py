@@ -39,6 +39,8 @@ def test_temperature_rows_in_order_with_their_own_gain():
     assert misses == []
     assert [row[0] for row in rows] == [-40.0, 25.0]
     assert [row[1] for row in rows] == [13.6, 12.7]
+    assert [row[2] for row in rows] == [13.1, 12.3]
+    assert [row[3] for row in rows] == [0.5, 0.4]
 
 
 def test_temperature_without_figures_is_a_listed_miss():
@@ -58,6 +60,6 @@ def test_temperature_command_fails_on_a_miss(tmp_path, capsys):
     status = model_records.main(["temperature", os.path.join(CASES, "records"), str(record), "-40", "85"])
     assert status == 1
     lines = record.read_text().splitlines()
-    assert lines[0].startswith("temperature_c,cg_db,")
+    assert lines[0].startswith("temperature_c,cg_db,transistor_cg_db,cg_error_db,")
     assert lines[1].startswith("-40,13.6,") and lines[2].startswith("85,nan,")
     assert "85 C" in capsys.readouterr().err
