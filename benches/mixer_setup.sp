@@ -7,7 +7,9 @@ vss vss 0 0
 iref vdd iref 2u
 
 * rf through the balun; 1.6 mV at the source gives about 1 mV peak differential at the gates
-vrf rf_source 0 sin(0 {rf_amplitude} 433.92e6)
+* The second tone, 1 MHz above, is off except in the two-tone record.
+vrf rf_source rf_second sin(0 {rf_amplitude} 433.92e6)
+vrf_second rf_second 0 sin(0 {second_amplitude} 434.92e6)
 rrf rf_source rf_in 50
 xbalun rf_in rfp rfn vrfcm board_balun
 

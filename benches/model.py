@@ -538,14 +538,15 @@ def comparator_parameters(folder, header, netlist):
 
 # the model and the transistors
 
-def model_conversion(folder, parameters, lo_amplitude_mv, rf_amplitude_mv=1.0, name="model_gain"):
-    """The model's conversion gain in Icarus, fitted as the gain bench's record is."""
+def model_record(folder, parameters, lo_amplitude_mv, rf_amplitude_mv=1.0, name="model_gain", second_amplitude_mv=0.0):
+    """The model's IF and gate record in Icarus, with an optional second RF tone 1 MHz above the first."""
     missing = [key for key in MODEL_PARAMETERS if key not in parameters]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
     overrides = [f"-Phamix_model_gain.{key}={parameters[key]:.9g}" for key in MODEL_PARAMETERS]
     overrides += [f"-Phamix_model_gain.lo_amplitude_mv={lo_amplitude_mv:.9g}",
-                  f"-Phamix_model_gain.rf_amplitude_mv={rf_amplitude_mv:.9g}"]
+                  f"-Phamix_model_gain.rf_amplitude_mv={rf_amplitude_mv:.9g}",
+                  f"-Phamix_model_gain.second_amplitude_mv={second_amplitude_mv:.9g}"]
     folder = os.path.abspath(folder)
     program = os.path.join(folder, name + ".vvp")
     record = os.path.join(folder, name + ".dat")
@@ -560,7 +561,12 @@ def model_conversion(folder, parameters, lo_amplitude_mv, rf_amplitude_mv=1.0, n
         handle.write(ran.stdout + ran.stderr)
     if ran.returncode != 0 or "$finish called" not in ran.stdout + ran.stderr:
         raise BenchError(f"vvp {name} did not finish (exit {ran.returncode})")
-    return tone.conversion(tone.read_wrdata(record))
+    return tone.read_wrdata(record)
+
+
+def model_conversion(folder, parameters, lo_amplitude_mv, rf_amplitude_mv=1.0, name="model_gain"):
+    """The model's conversion gain in Icarus, fitted as the gain bench's record is."""
+    return tone.conversion(model_record(folder, parameters, lo_amplitude_mv, rf_amplitude_mv, name))
 
 
 def transistor_conversion(folder, header, netlist):

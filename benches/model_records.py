@@ -7,6 +7,8 @@ import model  # noqa: E402
 import tone  # noqa: E402
 
 COMPRESSION_LEVELS_MV = [0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 30, 50, 70, 100, 130, 160, 200, 250, 300]
+INTERMODULATION_LEVELS_MV = [1, 2, 5, 10, 20, 30, 50, 70]
+INTERMODULATION_COLUMNS = ["gate_mv", "if_mv", "im3_mv", "im3_dbc", "iip3_mv"]
 TEMPERATURE_COLUMNS = [
     "cg_db", "transistor_cg_db", "cg_error_db", "pair_current_ua", "pair_gm_us", "pair_gmb_us", "degeneration_kohm", "tail_capacitance_ff",
     "quad_gm_us", "quad_source_capacitance_ff", "load_kohm", "if_capacitance_ff", "lo_amplitude_mv",
@@ -50,11 +52,22 @@ def temperature_record(folder, temperatures):
     return rows, misses
 
 
+def intermodulation_record(levels, figures_of):
+    """Two-tone figures at each level per tone, lowest level first."""
+    if not levels:
+        raise model.BenchError("intermodulation needs one or more levels")
+    rows = []
+    for level in sorted(levels):
+        figures = figures_of(level)
+        rows.append([level] + [figures[column] for column in INTERMODULATION_COLUMNS])
+    return rows
+
+
 def write_csv(path, columns, rows):
     with open(path, "w") as handle:
         handle.write(",".join(columns) + "\n")
         for row in rows:
-            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+            handle.write(",".join(value if isinstance(value, str) else f"{value:.6g}" for value in row) + "\n")
 
 
 def main(arguments):
@@ -73,6 +86,27 @@ def main(arguments):
         print(f"ip1db_mv = {point:.6g}")
         print(f"cg_small_db = {reference:.6g}")
         return 0
+    if len(arguments) == 5 and arguments[0] == "intermodulation":
+        run, transistor_run, record, point_record = arguments[1:]
+        values = model.read_parameters(os.path.join(run, "model_parameters.txt"))
+        work = os.path.join(run, "intermodulation")
+        os.makedirs(work, exist_ok=True)
+
+        def figures_of(level):
+            return tone.intermodulation(model.model_record(work, values, values["lo_amplitude_mv"], level,
+                                                           name="model_two_tone", second_amplitude_mv=level))
+
+        rows = intermodulation_record(INTERMODULATION_LEVELS_MV, figures_of)
+        write_csv(record, ["input_mv"] + INTERMODULATION_COLUMNS, rows)
+        transistors = tone.intermodulation(tone.read_wrdata(os.path.join(transistor_run, "gain.dat")))
+        beside = figures_of(transistors["gate_mv"])
+        write_csv(point_record, ["source"] + INTERMODULATION_COLUMNS,
+                  [["transistors"] + [transistors[column] for column in INTERMODULATION_COLUMNS],
+                   ["model"] + [beside[column] for column in INTERMODULATION_COLUMNS]])
+        for name, figures in (("transistor", transistors), ("model", beside)):
+            print(f"{name}_iip3_mv = {figures['iip3_mv']:.6g}")
+            print(f"{name}_im3_dbc = {figures['im3_dbc']:.6g}")
+        return 0
     if len(arguments) >= 4 and arguments[0] == "temperature":
         folder, record = arguments[1:3]
         try:
@@ -85,6 +119,7 @@ def main(arguments):
             print(f"model_records.py: no model figures at {temperature:g} C", file=sys.stderr)
         return 1 if misses else 0
     raise model.BenchError("usage: model_records.py compression RUN RECORD POINT_RECORD | "
+                           "intermodulation RUN TRANSISTOR_RUN RECORD POINT_RECORD | "
                            "temperature RUNS RECORD TEMPERATURE...")
 
 

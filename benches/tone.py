@@ -83,6 +83,35 @@ def conversion(record):
     }
 
 
+# a second tone 1 MHz above the first puts both third-order products inside the IF band
+SECOND_RF_HZ = RF_HZ + 1e6
+SECOND_IF_HZ = SECOND_RF_HZ - LO_HZ
+TWO_TONE_PRODUCTS = [IF_HZ, SECOND_IF_HZ, 2 * IF_HZ - SECOND_IF_HZ, 2 * SECOND_IF_HZ - IF_HZ, LO_HZ, RF_HZ, SECOND_RF_HZ]
+
+
+def intermodulation(record):
+    """Gate level per tone, IF tone and third-order products, and the input intercept from a two-tone
+    record, whose IIP3 is the gate level per tone times the square root of tone over product."""
+    for name in ("time", "if", "gate"):
+        if name not in record:
+            raise MeasurementError(f"record has no column '{name}'")
+    time = record["time"]
+    gates = tone_amplitudes(time, record["gate"], [RF_HZ, SECOND_RF_HZ, LO_HZ])[:2]
+    products = tone_amplitudes(time, record["if"], TWO_TONE_PRODUCTS)
+    tone = (products[0] + products[1]) / 2
+    third = (products[2] + products[3]) / 2
+    gate = (gates[0] + gates[1]) / 2
+    if min(gates) <= 0 or tone <= 0 or third <= 0:
+        raise MeasurementError("a fitted amplitude is zero")
+    return {
+        "gate_mv": 1e3 * gate,
+        "if_mv": 1e3 * tone,
+        "im3_mv": 1e3 * third,
+        "im3_dbc": 20 * math.log10(third / tone),
+        "iip3_mv": 1e3 * gate * math.sqrt(tone / third),
+    }
+
+
 def compression_point(levels, gains, reference_gain, drop_db=1.0):
     """Input level at which the gain first falls drop_db below the reference, interpolated in log level."""
     if len(levels) != len(gains) or len(levels) < 2:

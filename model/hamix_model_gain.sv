@@ -2,6 +2,7 @@
 
 module hamix_model_gain #(
     parameter real rf_amplitude_mv = 1.0,
+    parameter real second_amplitude_mv = 0.0,
     parameter real lo_amplitude_mv = 380.0,
     parameter real stop_ns = 1500.0,
     parameter real sample_ps = 40.0,
@@ -32,6 +33,7 @@ module hamix_model_gain #(
     localparam real PI = 3.14159265358979;
     localparam real RF_HZ = 433.92e6;
     localparam real LO_HZ = 431.92e6;
+    localparam real SECOND_RF_HZ = 434.92e6;
 
     real    rf_v = 0.0, lo_v = 0.0, if_v;
     logic   compare;
@@ -57,7 +59,8 @@ module hamix_model_gain #(
     // tones, held for one filter step
     // The model's filters step on odd multiples of half a step, so these updates never race them.
     always #(time_step_ps) begin
-        rf_v = 1e-3 * rf_amplitude_mv * $sin(2.0 * PI * RF_HZ * $realtime * 1e-12);
+        rf_v = 1e-3 * rf_amplitude_mv * $sin(2.0 * PI * RF_HZ * $realtime * 1e-12)
+             + 1e-3 * second_amplitude_mv * $sin(2.0 * PI * SECOND_RF_HZ * $realtime * 1e-12);
         lo_v = 1e-3 * lo_amplitude_mv * $sin(2.0 * PI * LO_HZ * $realtime * 1e-12);
     end
 

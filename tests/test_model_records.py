@@ -63,3 +63,17 @@ def test_temperature_command_fails_on_a_miss(tmp_path, capsys):
     assert lines[0].startswith("temperature_c,cg_db,transistor_cg_db,cg_error_db,")
     assert lines[1].startswith("-40,13.6,") and lines[2].startswith("85,nan,")
     assert "85 C" in capsys.readouterr().err
+
+
+def test_intermodulation_rows_lowest_level_first():
+    def figures_of(level):
+        return {"gate_mv": level, "if_mv": 4 * level, "im3_mv": level ** 3 / 100, "im3_dbc": -1.0, "iip3_mv": 20.0}
+
+    rows = model_records.intermodulation_record([30, 1, 10], figures_of)
+    assert [row[0] for row in rows] == [1, 10, 30]
+    assert rows[2][1:] == [30, 120, 270.0, -1.0, 20.0]
+
+
+def test_intermodulation_without_levels_fails():
+    with pytest.raises(model.BenchError):
+        model_records.intermodulation_record([], lambda level: {})

@@ -117,3 +117,33 @@ def test_nominal_run_leaves_out_the_rejection(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "cg_db = 12.04" in printed
     assert "lo_rejection_db =" not in printed
+
+
+def test_intermodulation_of_a_known_cubic():
+    # y = a1 x + a3 x^3 with two tones of amplitude a at the if: products of 3/4 a3 a^3 at 2 f1 - f2 and
+    # 2 f2 - f1, and an intercept of sqrt(4/3 a1 / |a3|) in the small-signal limit
+    a1, a3, amplitude = 4.0, -40.0, 2e-3
+    time = numpy.arange(0, 1.5e-6, 20e-12)
+    first = amplitude * numpy.cos(2 * math.pi * tone.IF_HZ * time)
+    second = amplitude * numpy.cos(2 * math.pi * tone.SECOND_IF_HZ * time)
+    baseband = first + second
+    record = {
+        "time": time,
+        "if": a1 * baseband + a3 * baseband ** 3,
+        "gate": amplitude * (numpy.cos(2 * math.pi * tone.RF_HZ * time) + numpy.cos(2 * math.pi * tone.SECOND_RF_HZ * time)),
+    }
+    figures = tone.intermodulation(record)
+    assert figures["gate_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["im3_mv"] == pytest.approx(1e3 * 0.75 * abs(a3) * amplitude ** 3, rel=1e-3)
+    assert figures["if_mv"] == pytest.approx(1e3 * (a1 * amplitude + 2.25 * a3 * amplitude ** 3), rel=1e-3)
+    assert figures["iip3_mv"] == pytest.approx(1e3 * math.sqrt(4 / 3 * a1 / abs(a3)), rel=2e-3)
+    assert figures["im3_dbc"] < 0
+
+
+def test_intermodulation_without_products_or_columns_fails():
+    time = numpy.arange(0, 1.5e-6, 20e-12)
+    gate = 1e-3 * (numpy.cos(2 * math.pi * tone.RF_HZ * time) + numpy.cos(2 * math.pi * tone.SECOND_RF_HZ * time))
+    with pytest.raises(tone.MeasurementError):
+        tone.intermodulation({"time": time, "gate": gate})
+    with pytest.raises(tone.MeasurementError):
+        tone.intermodulation({"time": time, "gate": gate, "if": numpy.zeros_like(time)})
