@@ -18,7 +18,7 @@ echo $levels > compression_levels.txt
 foreach level $levels
   let source_amplitude = 1.6e-3 * $level
   alter @vrf[sin] = [ 0 $&source_amplitude 433.92e6 ]
-  tran 40p 1.5u 0 40p
+  tran 60p 1.5u 0 60p
   let if = v(ifp) - v(ifn)
   let gate = v(rfp) - v(rfn)
   wrdata compression_{$level}.dat if gate

@@ -13,7 +13,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vrfcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 40p 1.5u 0 40p
+tran 60p 1.5u 0 60p
 meas tran vrfcm_pp pp v(vrfcm) from=0.5u to=1.5u
 let vrfcm_ripple_mv = 1e3 * vrfcm_pp
 echo "vrfcm_ripple_mv = $&vrfcm_ripple_mv"
