@@ -121,7 +121,7 @@ let off_current_na = 1e9 * abs(i(vamp))
 echo "off_current_na = $&off_current_na"
 
 * enable at 20 ns from the off state
-* Trapezoidal integration leaves the supply currents ringing by about 0.5% after the edge while every node has settled, so this record uses gear.
+* Trapezoidal integration leaves the supply currents ringing by up to 0.8% after the edge while every node has settled, so this record uses gear.
 alter @venable[pwl] = [ 0 $supply_level 20n $supply_level 20.2n 0 ]
 option method=gear
 tran 0.5n 1u 0 0.5n

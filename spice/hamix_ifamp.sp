@@ -1,18 +1,18 @@
 .subckt hamix_ifamp VDD VSS INP INN OUTP OUTN VBN IFA_EN
 
 * input pair
-xmp OUTN INP tailp VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 7 uA in weak inversion; 15 um2 for 1.6 mV offset sigma and flicker noise under the thermal, yet 33 fF on each input when off; two 15 um fingers around one drain
+xmp OUTN INP tailp VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 7 uA in weak inversion; 15 um2 keeps the input offset near 1.7 mV sigma and the flicker noise at 2 MHz below the thermal, with 33 fF on each input when off; two 15 um fingers around one drain
 xmn OUTP INN tailn VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ as xmp, interdigitated with it
 
 * tail sinks
-xtp sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the core's 8 um tail finger scaled to 7 uA; above 7 um it stays in the reference's model bin
+xtp sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ the core's 8 um tail finger scaled to 7 uA; above 7 um it stays in the model bin of the core's fingers
 xtn sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xtp
 
 * degeneration
-xrdeg tailp tailn VSS sky130_fd_pr__res_high_po w=1.41 l=9.6 $ 2.5 kOhm keeps the input 1 dB compression above 85 mV; its width is the loads', so the gain is a ratio of like resistors; carries no DC current
+xrdeg tailp tailn VSS sky130_fd_pr__res_high_po w=1.41 l=9.6 $ 2.5 kOhm keeps the input 1 dB compression above 84 mV; its width is the loads', so the gain is a ratio of like resistors; carries no DC current
 
 * loads
-xrlp1 VDD loadp1 VSS sky130_fd_pr__res_high_po w=1.41 l=30.25 $ 29 kOhm in four segments against 0.55 pF holds the output pole to 19 ns at slow_cold; 1.41 um keeps its own capacitance near 20 fF
+xrlp1 VDD loadp1 VSS sky130_fd_pr__res_high_po w=1.41 l=30.25 $ 29 kOhm in four segments against 0.55 pF holds the output pole under 19 ns at slow_cold; 1.41 um keeps its own capacitance near 20 fF
 xrlp2 loadp1 loadp2 VSS sky130_fd_pr__res_high_po w=1.41 l=30.25
 xrlp3 loadp2 loadp3 VSS sky130_fd_pr__res_high_po w=1.41 l=30.25
 xrlp4 loadp3 OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=30.25
@@ -23,7 +23,7 @@ xrln4 loadn3 OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=30.25
 
 * enable
 * The switches open the tails' drains and leave their gates on VBN, so that a mode change moves no charge on the core's bias line.
-xsp tailp IFA_EN sinkp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 mV in series with the tail at slow_cold, where it still sees 1 V of overdrive
+xsp tailp IFA_EN sinkp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 7 to 14 mV in series with the tail, with at least 0.5 V of overdrive
 xsn tailn IFA_EN sinkn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsp
 
 * dummies
