@@ -1,6 +1,6 @@
 hamix input compression
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 rf_amplitude=1.6m second_amplitude=0
+.param vdd=1.8 rf_amplitude=1.6m second_amplitude=0 ifa_en=0
 .option klu
 .include mixer_setup.sp
 
@@ -12,8 +12,20 @@ vcal_en cal_en 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.xcore.quadp) v(xdut.xcore.quadn) v(xdut.xcore.tailp) v(xdut.xcore.tailn)
-set levels = ( 1 30 60 100 150 220 )
+save v(ifp) v(ifn) v(ifap) v(ifan) v(rfp) v(rfn) v(xdut.xcore.quadp) v(xdut.xcore.quadn) v(xdut.xcore.tailp) v(xdut.xcore.tailn)
+
+* the amplifier mode adds levels where the cascade compresses
+op
+let amplifier_mode = v(ifa_en) gt 0.5 * v(vdd)
+set amplifier = "$&amplifier_mode"
+destroy all
+if $amplifier = 1
+  set levels = ( 1 10 20 30 60 100 150 220 )
+  echo amplifier > compression_mode.txt
+else
+  set levels = ( 1 30 60 100 150 220 )
+  echo default > compression_mode.txt
+end
 echo $levels > compression_levels.txt
 foreach level $levels
   let source_amplitude = 1.6e-3 * $level
@@ -22,6 +34,10 @@ foreach level $levels
   let if = v(ifp) - v(ifn)
   let gate = v(rfp) - v(rfn)
   wrdata compression_{$level}.dat if gate
+  if $amplifier = 1
+    let if = v(ifap) - v(ifan)
+    wrdata cascade_{$level}.dat if gate
+  end
   if $level = 30
     let if_low = (v(ifp) + v(ifn) - abs(v(ifp) - v(ifn))) / 2
     let quad_high = (v(xdut.xcore.quadp) + v(xdut.xcore.quadn) + abs(v(xdut.xcore.quadp) - v(xdut.xcore.quadn))) / 2

@@ -1,6 +1,6 @@
 hamix conversion gain at 1 mV
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 rf_amplitude=1.6m second_amplitude=0
+.param vdd=1.8 rf_amplitude=1.6m second_amplitude=0 ifa_en=0
 .option klu
 .include mixer_setup.sp
 
@@ -12,12 +12,14 @@ vcal_en cal_en 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ifp) v(ifn) v(rfp) v(rfn) v(vrfcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(ifp) v(ifn) v(ifap) v(ifan) v(ifa_en) v(vdd) v(rfp) v(rfn) v(vrfcm) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 60p 1.5u 0 60p
 meas tran vrfcm_pp pp v(vrfcm) from=0.5u to=1.5u
 let vrfcm_ripple_mv = 1e3 * vrfcm_pp
 echo "vrfcm_ripple_mv = $&vrfcm_ripple_mv"
-let if = v(ifp) - v(ifn)
+* the output that the baseband takes in this mode
+let amplifier_mode = v(ifa_en)[0] gt 0.5 * v(vdd)[0]
+let if = (1 - amplifier_mode) * (v(ifp) - v(ifn)) + amplifier_mode * (v(ifap) - v(ifan))
 let gate = v(rfp) - v(rfn)
 wrdata gain.dat if gate
 

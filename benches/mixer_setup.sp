@@ -28,10 +28,17 @@ rreset rst_n_source rst_n 1k
 xclock clock_source clk board_vdd vss board_inverter
 vboard board_vdd 0 {vdd}
 
+* mode through a driver's output resistance
+vifa_en ifa_en_source 0 {ifa_en*vdd}
+rifa_en ifa_en_source ifa_en 1k
+
 * baseband and port loads
-cifp ifp 0 0.5p
-cifn ifn 0 0.5p
+* The baseband's 0.5 pF sits on IFP and IFN in the default mode and on IFAP and IFAN in the amplifier mode.
+cifp ifp 0 {0.5p*(1-ifa_en)}
+cifn ifn 0 {0.5p*(1-ifa_en)}
+cifap ifap 0 {0.5p*ifa_en}
+cifan ifan 0 {0.5p*ifa_en}
 cdone cal_done 0 10f
 csat cal_sat 0 10f
 
-xdut vdd vss iref rfp rfn vrfcm lop lon ifp ifn clk rst_n cal_en cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 hamix
+xdut vdd vss iref rfp rfn vrfcm lop lon ifp ifn ifap ifan clk rst_n cal_en ifa_en cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 hamix

@@ -146,20 +146,29 @@ def main(arguments):
             print("lo_rejection_db is left out: this run has no mismatch, and signoff judges it on the mismatch samples")
         report(figures)
         return
-    levels_path = os.path.join(folder, "compression_levels.txt")
-    if not os.path.isfile(levels_path):
-        raise MeasurementError(f"{levels_path}: no such file")
-    with open(levels_path) as handle:
-        names = handle.read().split()
-    if not names:
-        raise MeasurementError(f"{levels_path}: no level")
-    levels, gains = [], []
-    for name in names:
-        figures = conversion(read_wrdata(os.path.join(folder, f"compression_{name}.dat")))
-        levels.append(figures["gate_mv"])
-        gains.append(figures["cg_db"])
-    reference = gains[int(numpy.argmin(levels))]
-    report({"cg_small_db": reference, "ip1db_mv": compression_point(levels, gains, reference)})
+    names = read_words(os.path.join(folder, "compression_levels.txt"))
+    mode = read_words(os.path.join(folder, "compression_mode.txt"))
+    if mode not in (["default"], ["amplifier"]):
+        raise MeasurementError(f"compression mode {' '.join(mode)} is neither default nor amplifier")
+    outputs = [("compression", "")] + ([("cascade", "_cascade")] if mode == ["amplifier"] else [])
+    for prefix, suffix in outputs:
+        levels, gains = [], []
+        for name in names:
+            figures = conversion(read_wrdata(os.path.join(folder, f"{prefix}_{name}.dat")))
+            levels.append(figures["gate_mv"])
+            gains.append(figures["cg_db"])
+        reference = gains[int(numpy.argmin(levels))]
+        report({f"cg{suffix}_small_db": reference, f"ip1db{suffix}_mv": compression_point(levels, gains, reference)})
+
+
+def read_words(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        words = handle.read().split()
+    if not words:
+        raise MeasurementError(f"{path}: empty")
+    return words
 
 
 if __name__ == "__main__":

@@ -3,12 +3,13 @@
 .include hamix_lonet.sp
 .include hamix_trimdac.sp
 .include hamix_comp.sp
+.include hamix_ifamp.sp
 
 .model hamix_cal_logic d_cosim simulation="$ROOT/build/cosim/hamix_cal_cosim.so"
 .model hamix_logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model hamix_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
-.subckt hamix VDD VSS IREF RFP RFN VRFCM LOP LON IFP IFN CLK RST_N CAL_EN CAL_DONE CAL_SAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt hamix VDD VSS IREF RFP RFN VRFCM LOP LON IFP IFN IFAP IFAN CLK RST_N CAL_EN IFA_EN CAL_DONE CAL_SAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * analog
 xbias VDD VSS IREF VBN VBP VBPC VRFCM VLOCM hamix_bias
@@ -16,6 +17,7 @@ xcore VDD VSS RFP RFN LOGP LOGN IFP IFN VBN hamix_core
 xlonet LOP LON LOGP LOGN VLOCM VSS hamix_lonet
 xtrimdac VDD VSS VBP VBPC IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 hamix_trimdac
 xcomp VDD VSS IFP IFN COMPARE_CLOCK SWAP RST_N COMPARE hamix_comp
+xifamp VDD VSS IFP IFN IFAP IFAN VBN IFA_EN hamix_ifamp
 
 * calibration logic
 alogic_in [CLK RST_N CAL_EN COMPARE] [clk_d rst_n_d cal_en_d compare_d] hamix_logic_in

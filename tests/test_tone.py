@@ -147,3 +147,53 @@ def test_intermodulation_without_products_or_columns_fails():
         tone.intermodulation({"time": time, "gate": gate})
     with pytest.raises(tone.MeasurementError):
         tone.intermodulation({"time": time, "gate": gate, "if": numpy.zeros_like(time)})
+
+
+def write_compression_run(folder, mode, levels, mixer_point_mv, cascade_point_mv=None):
+    """Records whose gain falls as 1 / sqrt(1 + (level / a)^2), 1 dB down at a / 1.965."""
+    (folder / "compression_levels.txt").write_text(" ".join(str(level) for level in levels) + "\n")
+    (folder / "compression_mode.txt").write_text(mode + "\n")
+    for prefix, point, gain in (("compression", mixer_point_mv, 4.0), ("cascade", cascade_point_mv, 12.0)):
+        if point is None:
+            continue
+        knee = 1.9652 * point
+        for level in levels:
+            amplitude = gain * level / math.sqrt(1 + (level / knee) ** 2)
+            record = synthetic_record(1e-3 * amplitude, 1e-3 * level, 1e-6, step=100e-12, stop=1.5e-6)
+            write_record(folder / f"{prefix}_{level}.dat", record)
+
+
+def test_compression_command_in_the_default_mode(tmp_path, capsys):
+    write_compression_run(tmp_path, "default", [1, 30, 60, 100, 150], 80.0)
+    tone.main(["compression", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ip1db_mv"]) == pytest.approx(80.0, rel=0.05)
+    assert float(printed["cg_small_db"]) == pytest.approx(12.04, abs=0.02)
+    assert "ip1db_cascade_mv" not in printed
+
+
+def test_compression_command_in_the_amplifier_mode_judges_both_outputs(tmp_path, capsys):
+    write_compression_run(tmp_path, "amplifier", [1, 10, 20, 30, 60, 100, 150], 110.0, 20.0)
+    tone.main(["compression", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ip1db_mv"]) == pytest.approx(110.0, rel=0.05)
+    assert float(printed["ip1db_cascade_mv"]) == pytest.approx(20.0, rel=0.05)
+    assert float(printed["cg_cascade_small_db"]) == pytest.approx(21.58, abs=0.02)
+
+
+@pytest.mark.parametrize("mode", [None, "", "band"])
+def test_compression_command_needs_its_mode(tmp_path, mode):
+    write_compression_run(tmp_path, "default", [1, 30, 60, 100, 150], 80.0)
+    if mode is None:
+        (tmp_path / "compression_mode.txt").unlink()
+    else:
+        (tmp_path / "compression_mode.txt").write_text(mode)
+    with pytest.raises(tone.MeasurementError):
+        tone.main(["compression", str(tmp_path)])
+
+
+def test_amplifier_mode_without_cascade_records_fails(tmp_path):
+    write_compression_run(tmp_path, "default", [1, 30, 60, 100, 150], 80.0)
+    (tmp_path / "compression_mode.txt").write_text("amplifier\n")
+    with pytest.raises(tone.MeasurementError):
+        tone.main(["compression", str(tmp_path)])
