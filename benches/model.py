@@ -26,6 +26,12 @@ MODEL_PARAMETERS = [
     "tail_capacitance_ff",
 ]
 
+# the IF amplifier's parameters, measured and used in the amplifier mode alone
+AMPLIFIER_PARAMETERS = [
+    "amplifier_current_ua", "amplifier_gm_us", "amplifier_gmb_us", "amplifier_degeneration_kohm",
+    "amplifier_load_kohm", "amplifier_capacitance_ff", "amplifier_offset_mv",
+]
+
 # the stimulus that the block runs measure beside the parameters
 STIMULUS = ["lo_amplitude_mv"]
 
@@ -48,7 +54,9 @@ TRIM_CODES = {0: 33, 1: 34, 2: 36, 3: 40, 4: 48, 5: 0}
 
 FATAL_LOG = re.compile(r"error|timestep too small|singular matrix|no convergence|simulation interrupted", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-DEVICE_LINE = re.compile(r"^@m\.xcore\.([\w.]+?)\.m\w+\[(\w+)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
+DEVICE_LINE = re.compile(r"^@m\.(xcore|xifamp)\.([\w.]+?)\.m\w+\[(\w+)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
+AMPLIFIER_STEP = 100e-9
+AMPLIFIER_RUN = 201.3e-9
 
 
 class BenchError(Exception):
@@ -155,6 +163,24 @@ def quad_devices(found):
     return devices
 
 
+def amplifier_devices(found):
+    """The IF amplifier's pair fingers on each side, by their gate, with the source node of each side."""
+    sides, sources = {"p": [], "n": []}, {}
+    for instance in found:
+        if instance.model != "sky130_fd_pr__nfet_01v8" or len(instance.nodes) != 4:
+            continue
+        drain, gate, source, _ = instance.nodes
+        for side in sides:
+            if gate == "in" + side and drain in ("outp", "outn"):
+                sides[side].append(instance.name)
+                sources.setdefault(side, set()).add(source)
+    if not sides["p"] or len(sides["p"]) != len(sides["n"]):
+        raise BenchError(f"amplifier fingers not found in pairs: {len(sides['p'])} on p, {len(sides['n'])} on n")
+    if any(len(nodes) != 1 for nodes in sources.values()) or sources["p"] == sources["n"]:
+        raise BenchError(f"amplifier pair sources are not one node a side: {sources}")
+    return sides, {side: nodes.pop() for side, nodes in sources.items()}
+
+
 def resistors_between(found, first, second):
     chosen = [instance for instance in found
               if "res_high_po" in instance.model and set(instance.nodes[:2]) == {first, second}]
@@ -164,7 +190,8 @@ def resistors_between(found, first, second):
 
 
 def probe_cells(netlist_text):
-    """The netlist's core with its inner nets as ports, and a copy of its degeneration resistor."""
+    """The netlist's core with its inner nets as ports, and copies of the core's and the amplifier's
+    degeneration resistors."""
     ports, body = subcircuit(netlist_text, "hamix_core")
     inner = ["quadp", "quadn", "tailp", "tailn"]
     nets = {node for instance in instances(body) for node in instance.nodes}
@@ -172,17 +199,28 @@ def probe_cells(netlist_text):
     if missing:
         raise BenchError(f"the core has no net {', '.join(missing)}")
     lines = [f".subckt hamix_core_probe {' '.join(ports + inner)}"] + body + [".ends hamix_core_probe", ""]
-    lines.append(".subckt hamix_degeneration_copy tailp tailn vss")
-    for instance in resistors_between(instances(body), "tailp", "tailn"):
-        fields = [instance.name] + instance.nodes + [instance.model]
-        fields += [f"{key}={value}" for key, value in instance.parameters.items()]
-        lines.append(" ".join(fields))
-    lines.append(".ends hamix_degeneration_copy")
+    lines += resistor_copy("hamix_degeneration_copy", resistors_between(instances(body), "tailp", "tailn"),
+                           "tailp", "tailn")
+    _, amplifier_body = subcircuit(netlist_text, "hamix_ifamp")
+    amplifier_found = instances(amplifier_body)
+    _, sources = amplifier_devices(amplifier_found)
+    lines += resistor_copy("hamix_amplifier_degeneration_copy",
+                           resistors_between(amplifier_found, sources["p"], sources["n"]), sources["p"], sources["n"])
     return "\n".join(lines) + "\n"
 
 
-def device_vector(instance, model, parameter):
-    return f"@m.xcore.{instance.lower()}.m{model}[{parameter}]"
+def resistor_copy(name, resistors, first, second):
+    """A subcircuit of the given resistors alone, between ports named as their nets."""
+    lines = [f".subckt {name} {first} {second} vss"]
+    for instance in resistors:
+        fields = [instance.name] + instance.nodes + [instance.model]
+        fields += [f"{key}={value}" for key, value in instance.parameters.items()]
+        lines.append(" ".join(fields))
+    return lines + [f".ends {name}"]
+
+
+def device_vector(instance, model, parameter, block="xcore"):
+    return f"@m.{block}.{instance.lower()}.m{model}[{parameter}]"
 
 
 # decks
@@ -193,6 +231,7 @@ def flatten_deck(path, header, netlist, cells, root=ROOT):
     title, *lines = open(path).read().splitlines()
     output = [title]
     libraries = 0
+    given = header_parameters(header)
     for line in _inline(path, lines, cells):
         fields = line.split()
         keyword = fields[0].lower() if fields else ""
@@ -201,7 +240,7 @@ def flatten_deck(path, header, netlist, cells, root=ROOT):
             output += [f".include {header}", f".include {netlist}"]
             continue
         if keyword == ".param":
-            kept = [field for field in fields[1:] if not field.lower().startswith("vdd=")]
+            kept = [field for field in fields[1:] if field.split("=")[0].lower() not in given | {"vdd"}]
             if not kept:
                 continue
             line = ".param " + " ".join(kept)
@@ -209,6 +248,16 @@ def flatten_deck(path, header, netlist, cells, root=ROOT):
     if libraries != 1:
         raise BenchError(f"{path}: {libraries} .lib lines, not 1")
     return "\n".join(output) + "\n"
+
+
+def header_parameters(header):
+    """Names that the run's header sets with .param, which the deck's own values must not override."""
+    names = set()
+    for line in open(header).read().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".param":
+            names |= {field.split("=")[0].lower() for field in fields[1:] if "=" in field}
+    return names
 
 
 def _inline(path, lines, cells):
@@ -328,7 +377,8 @@ def lo_source_amplitude():
     return float(match.group(1))
 
 
-def blocks_control(pair, quad):
+def blocks_control(pair, quad, amplifier=None):
+    """The block runs' control lines; amplifier, in the amplifier mode, holds its fingers and source nodes."""
     lo = lo_source_amplitude()
     lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "option noinit", "op"]
     lines += [
@@ -347,6 +397,25 @@ def blocks_control(pair, quad):
         for parameter in ("id", "gm", "gmbs"):
             lines.append(f"print {device_vector(name, model, parameter)}")
     lines += ["let code_32 = v(ifp) - v(ifn)", 'echo "code_32 = $&code_32"']
+    if amplifier:
+        fingers, sources = amplifier
+        for name in [name for side in fingers.values() for name in side]:
+            for parameter in ("id", "gm", "gmbs"):
+                lines.append(f"print {device_vector(name, 'sky130_fd_pr__nfet_01v8', parameter, 'xifamp')}")
+        lines += [
+            "let amplifier_in = v(ifp) - v(ifn)",
+            "let amplifier_out = v(ifap) - v(ifan)",
+            'echo "amplifier_in = $&amplifier_in"',
+            'echo "amplifier_out = $&amplifier_out"',
+            f"let amplifier_degeneration_high = (v(xifamp.{sources['p']}) + v(xifamp.{sources['n']})) / 2"
+            f" + {DEGENERATION_STEP / 2:g}",
+            f"let amplifier_degeneration_low = (v(xifamp.{sources['p']}) + v(xifamp.{sources['n']})) / 2"
+            f" - {DEGENERATION_STEP / 2:g}",
+            'set amplifier_degeneration_high = "$&amplifier_degeneration_high"',
+            'set amplifier_degeneration_low = "$&amplifier_degeneration_low"',
+            "alter vamplifier_degeneration_p dc = $amplifier_degeneration_high",
+            "alter vamplifier_degeneration_n dc = $amplifier_degeneration_low",
+        ]
 
     # differential load, a small dc step at the if nodes, and the degeneration resistor copy
     lines += [
@@ -360,6 +429,9 @@ def blocks_control(pair, quad):
         'echo "degeneration_current = $&degeneration_current"',
         "alter iif dc = 0",
     ]
+    if amplifier:
+        lines += ["let amplifier_degeneration_current = -i(vamplifier_degeneration_p)",
+                  'echo "amplifier_degeneration_current = $&amplifier_degeneration_current"']
 
     # trim dac, each bit from code 32, and code 0 for the top bit
     for code in list(TRIM_CODES.values()) + [32]:
@@ -385,6 +457,16 @@ def blocks_control(pair, quad):
         "wrdata tail_node.dat tail_node",
         f"alter @itail[sin] = [ 0 0 {tone.RF_HZ:g} ]",
     ]
+
+    # amplifier outputs, a differential current step with the lo static
+    if amplifier:
+        lines += [
+            f"alter @iifa[pulse] = [ 0 {AMPLIFIER_STEP:g} {IF_STEP_START:g} {IF_STEP_RISE:g} {IF_STEP_RISE:g} 1 2 ]",
+            f"tran 40p {AMPLIFIER_RUN:g} 0 40p",
+            "let amplifier_node = v(ifap) - v(ifan)",
+            "wrdata amplifier_step.dat amplifier_node",
+            "alter @iifa[pulse] = [ 0 0 1n 100p 100p 1 2 ]",
+        ]
 
     # transconductor at the rf, into the quad source nodes
     lines += [
@@ -417,19 +499,20 @@ def blocks_control(pair, quad):
     return lines
 
 
-def block_parameters(folder, header, netlist):
+def block_parameters(folder, header, netlist, amplifier_mode=False):
     netlist_text = open(netlist).read()
     cells = set(subcircuit_names(netlist_text))
     _, core_body = subcircuit(netlist_text, "hamix_core")
     found = instances(core_body)
     pair = pair_devices(found)
     quad = quad_devices(found)
+    amplifier = amplifier_devices(instances(subcircuit(netlist_text, "hamix_ifamp")[1])) if amplifier_mode else None
 
     with open(os.path.join(folder, "core_probe.sp"), "w") as handle:
         handle.write(probe_cells(netlist_text))
     deck = flatten_deck(os.path.join(BENCHES, "model_blocks.sp"), header, netlist, cells).splitlines()
     end = max(index for index, line in enumerate(deck) if line.strip().lower() == ".end")
-    deck[end:end] = [".include core_probe.sp"] + blocks_control(pair, quad)
+    deck[end:end] = [".include core_probe.sp"] + blocks_control(pair, quad, amplifier)
     log = run_ngspice(folder, "model_blocks", "\n".join(deck) + "\n")
 
     devices = {}
@@ -437,14 +520,14 @@ def block_parameters(folder, header, netlist):
         match = DEVICE_LINE.match(line.strip())
         if match:
             try:
-                devices[(match.group(1).lower(), match.group(2).lower())] = float(match.group(3))
+                devices[(match.group(1).lower(), match.group(2).lower(), match.group(3).lower())] = float(match.group(4))
             except ValueError:
                 raise BenchError(f"model_blocks printed {line.strip()}") from None
     figures = read_figures(log)
 
-    def device_sum(fingers, parameter):
+    def device_sum(fingers, parameter, block="xcore"):
         try:
-            return sum(abs(devices[(name.lower(), parameter)]) for name in fingers)
+            return sum(abs(devices[(block, name.lower(), parameter)]) for name in fingers)
         except KeyError as missing:
             raise BenchError(f"model_blocks printed no {missing.args[0]}") from None
 
@@ -502,13 +585,19 @@ def block_parameters(folder, header, netlist):
     step_record = tone.read_wrdata(os.path.join(folder, "lo_step.dat"))
     time = step_record["time"]
     response = step_record["if_node"] - numpy.interp(time, lo_record["time"], lo_record["if_node"])
-    time_constant, moved = step_time_constant(time, response, IF_STEP_START, IF_STEP_RISE)
+    # In the amplifier mode IFP/IFN carry about 0.1 pF, and a tail of about 0.6% that settles with the LO
+    # network's 100 ns bias time constant is still moving at the end of the record, so 1% is taken there.
+    settle_fraction = 1e-2 if amplifier else 3e-3
+    time_constant, moved = step_time_constant(time, response, IF_STEP_START, IF_STEP_RISE, settle_fraction)
     if moved <= 0 or time_constant <= 0:
         raise BenchError(f"the if step moved {1e3 * moved:.4g} mV with a time constant of {1e9 * time_constant:.4g} ns")
     parameters["load_kohm"] = 1e-3 * moved / (2 * IF_STEP)
     parameters["if_capacitance_ff"] = 1e15 * time_constant / (1e3 * parameters["load_kohm"])
     for bit in range(6):
         parameters[f"trim_weight_{bit}_mv"] *= parameters["load_kohm"] / static_load_kohm
+
+    if amplifier:
+        parameters.update(amplifier_parameters(folder, figures, amplifier[0], device_sum))
 
     extra = {
         "lo_amplitude_mv": 1e3 * lo_amplitude,
@@ -523,6 +612,49 @@ def block_parameters(folder, header, netlist):
         "static_load_kohm": static_load_kohm,
     }
     return parameters, extra
+
+
+def amplifier_output(input_v, current, gm, gmb, degeneration, load):
+    """The amplifier's differential output for a differential input, by the model's law."""
+    slope = 2 * current / gm
+    degeneration_v = (1 + gmb / gm) * current * degeneration
+    low, high = -1.0, 1.0
+    for _ in range(48):
+        middle = (low + high) / 2
+        if 0.5 * slope * math.log((1 + middle) / (1 - middle)) + degeneration_v * middle > input_v:
+            high = middle
+        else:
+            low = middle
+    return 2 * current * load * (low + high) / 2
+
+
+def amplifier_parameters(folder, figures, fingers, device_sum):
+    """The IF amplifier's law, load, output pole and offset from the amplifier-mode block runs."""
+    parameters = {
+        "amplifier_current_ua": 1e6 * numpy.mean([device_sum(fingers[side], "id", "xifamp") for side in fingers]),
+        "amplifier_gm_us": 1e6 * numpy.mean([device_sum(fingers[side], "gm", "xifamp") for side in fingers]),
+        "amplifier_gmb_us": 1e6 * numpy.mean([device_sum(fingers[side], "gmbs", "xifamp") for side in fingers]),
+    }
+    if parameters["amplifier_current_ua"] <= 0 or parameters["amplifier_gm_us"] <= 0:
+        raise BenchError("the amplifier carries no current in the amplifier mode")
+    current = figure(figures, "amplifier_degeneration_current", "model_blocks")
+    if current <= 0:
+        raise BenchError(f"amplifier degeneration current {current:g} A flows the wrong way")
+    parameters["amplifier_degeneration_kohm"] = 1e-3 * DEGENERATION_STEP / current
+
+    record = tone.read_wrdata(os.path.join(folder, "amplifier_step.dat"))
+    time_constant, moved = step_time_constant(record["time"], record["amplifier_node"], IF_STEP_START, IF_STEP_RISE)
+    if moved <= 0 or time_constant <= 0:
+        raise BenchError(f"the amplifier step moved {1e3 * moved:.4g} mV with a time constant of "
+                         f"{1e9 * time_constant:.4g} ns")
+    parameters["amplifier_load_kohm"] = 1e-3 * moved / (2 * AMPLIFIER_STEP)
+    parameters["amplifier_capacitance_ff"] = 1e15 * time_constant / (1e3 * parameters["amplifier_load_kohm"])
+
+    law = amplifier_output(figure(figures, "amplifier_in", "model_blocks"), 1e-6 * parameters["amplifier_current_ua"],
+                           1e-6 * parameters["amplifier_gm_us"], 1e-6 * parameters["amplifier_gmb_us"],
+                           1e3 * parameters["amplifier_degeneration_kohm"], 1e3 * parameters["amplifier_load_kohm"])
+    parameters["amplifier_offset_mv"] = 1e3 * (figure(figures, "amplifier_out", "model_blocks") - law)
+    return parameters
 
 
 def comparator_parameters(folder, header, netlist):
@@ -543,7 +675,12 @@ def model_record(folder, parameters, lo_amplitude_mv, rf_amplitude_mv=1.0, name=
     missing = [key for key in MODEL_PARAMETERS if key not in parameters]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
-    overrides = [f"-Phamix_model_gain.{key}={parameters[key]:.9g}" for key in MODEL_PARAMETERS]
+    # the amplifier's parameters make a run in the amplifier mode
+    amplifier = [key for key in AMPLIFIER_PARAMETERS if key in parameters]
+    if amplifier and len(amplifier) != len(AMPLIFIER_PARAMETERS):
+        raise BenchError(f"only some amplifier parameters: {', '.join(amplifier)}")
+    overrides = [f"-Phamix_model_gain.{key}={parameters[key]:.9g}" for key in MODEL_PARAMETERS + amplifier]
+    overrides.append(f"-Phamix_model_gain.ifa_en={1 if amplifier else 0}")
     overrides += [f"-Phamix_model_gain.lo_amplitude_mv={lo_amplitude_mv:.9g}",
                   f"-Phamix_model_gain.rf_amplitude_mv={rf_amplitude_mv:.9g}",
                   f"-Phamix_model_gain.second_amplitude_mv={second_amplitude_mv:.9g}"]
@@ -631,15 +768,28 @@ def environment():
     return [os.environ[name] for name in names]
 
 
+def amplifier_mode():
+    """The run's mode from signoff's ifa_en parameter, absent in the default mode."""
+    text = os.environ.get("SIGNOFF_IFA_EN", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_IFA_EN is {text!r}, not 0 or 1") from None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_IFA_EN is {text!r}, not 0 or 1")
+    return value == 1.0
+
+
 def main(arguments):
     if len(arguments) != 1 or arguments[0] not in ("bench", "blocks"):
         raise BenchError("usage: model.py bench|blocks")
     folder, header, netlist = environment()
     printed = {}
+    amplifier = amplifier_mode()
 
-    parameters, extra = block_parameters(folder, header, netlist)
+    parameters, extra = block_parameters(folder, header, netlist, amplifier)
     parameters.update(comparator_parameters(folder, header, netlist))
-    values = {name: parameters[name] for name in MODEL_PARAMETERS}
+    values = {name: parameters[name] for name in MODEL_PARAMETERS + (AMPLIFIER_PARAMETERS if amplifier else [])}
     values["lo_amplitude_mv"] = extra["lo_amplitude_mv"]
     write_parameters(os.path.join(folder, "model_parameters.txt"), values)
     report(values, printed)

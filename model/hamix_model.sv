@@ -1,5 +1,29 @@
 `timescale 1ps / 1fs
 
+// A degenerated weak-inversion pair with slope voltage 2 I / gm and degeneration voltage
+// (1 + gmb / gm) I Rdeg takes a differential input v = (slope / 2) atanh-like term + degeneration x
+// for the share x of its tail current that it steers.
+package hamix_model_law;
+
+    function automatic real degenerated_input(input real x, input real slope_v, input real degeneration_v);
+        degenerated_input = 0.5 * slope_v * $ln((1.0 + x) / (1.0 - x)) + degeneration_v * x;
+    endfunction
+
+    // by bisection, since the law is monotonic in x
+    function automatic real degenerated_share(input real v, input real slope_v, input real degeneration_v);
+        real low, high, middle;
+        low = -1.0;
+        high = 1.0;
+        for (int step = 0; step < 48; step++) begin
+            middle = 0.5 * (low + high);
+            if (degenerated_input(middle, slope_v, degeneration_v) > v) high = middle;
+            else low = middle;
+        end
+        degenerated_share = 0.5 * (low + high);
+    endfunction
+
+endpackage
+
 // Each pair device carries pair_current_ua (1 + x) and pair_current_ua (1 - x). In weak inversion,
 // with the body at VSS, the differential gate voltage v and source voltage vs set
 //   x = tanh(gm (v - (1 + gmb / gm) vs) / (2 Ipair)),
@@ -27,29 +51,13 @@ module hamix_model_transconductor #(
 
     real source_v = 0.0, settled_v = 0.0;
 
-    function automatic real input_for(input real x);
-        input_for = 0.5 * SLOPE_V * $ln((1.0 + x) / (1.0 - x)) + DEGENERATION_V * x;
-    endfunction
-
-    // static share, by bisection, since the law is monotonic in x
-    function automatic real share_for(input real v);
-        real low, high, middle;
-        low = -1.0;
-        high = 1.0;
-        for (int step = 0; step < 48; step++) begin
-            middle = 0.5 * (low + high);
-            if (input_for(middle) > v) high = middle;
-            else low = middle;
-        end
-        share_for = 0.5 * (low + high);
-    endfunction
-
     function automatic real share_at(input real v, input real vs);
         share_at = $tanh((v - SLOPE_FACTOR * vs) / SLOPE_V);
     endfunction
 
     // source voltage at DC, found only when the gate voltage moves
-    always @(rf_v) settled_v = pair_current_ua * degeneration_kohm * 1e-3 * share_for(rf_v);
+    always @(rf_v) settled_v = pair_current_ua * degeneration_kohm * 1e-3
+                             * hamix_model_law::degenerated_share(rf_v, SLOPE_V, DEGENERATION_V);
 
     // source node, stepped exactly for the law linearised at each step
     // The drain current takes the source voltage at the middle of the step, where the held gate
@@ -158,6 +166,45 @@ module hamix_model_trimdac #(
 
 endmodule
 
+// The IF amplifier is the transconductor's law at the IF, with no capacitance on its sources, into
+// its loads and their output pole. Its output offset adds at the output. With IFA_EN low its tails
+// are cut and both outputs sit at VDD.
+module hamix_model_amplifier #(
+    parameter real amplifier_current_ua = 7.0,
+    parameter real amplifier_gm_us = 170.0,
+    parameter real amplifier_gmb_us = 34.0,
+    parameter real amplifier_degeneration_kohm = 2.5,
+    parameter real amplifier_load_kohm = 29.0,
+    parameter real amplifier_capacitance_ff = 570.0,
+    parameter real amplifier_offset_mv = 0.0,
+    parameter real time_step_ps = 20.0
+) (
+    input  logic tick,
+    input  logic enable,
+    input  real  in_v,
+    output real  out_v
+);
+
+    localparam real SLOPE_V = 2.0 * amplifier_current_ua / amplifier_gm_us;
+    localparam real DEGENERATION_V = (1.0 + amplifier_gmb_us / amplifier_gm_us) * amplifier_current_ua
+                                     * amplifier_degeneration_kohm * 1e-3;
+    localparam real TAU_PS = amplifier_load_kohm * amplifier_capacitance_ff;
+    localparam real DECAY = $exp(-time_step_ps / TAU_PS);
+
+    real target_v;
+
+    initial out_v = 0.0;
+
+    always @(in_v or enable)
+        target_v = enable ? 2.0 * amplifier_current_ua * amplifier_load_kohm * 1e-3
+                            * hamix_model_law::degenerated_share(in_v, SLOPE_V, DEGENERATION_V)
+                            + amplifier_offset_mv * 1e-3
+                          : 0.0;
+
+    always @(posedge tick) out_v <= target_v + (out_v - target_v) * DECAY;
+
+endmodule
+
 // StrongARM comparator behind its swap gates and SR latch. The threshold is the IF at which
 // the output turns, in each swap state; with SWAP high the output is high below it.
 module hamix_model_comparator #(
@@ -203,16 +250,25 @@ module hamix_model #(
     parameter real threshold_swap_high_mv = 0.0,
     parameter real decision_ns = 5.0,
     parameter real time_step_ps = 20.0,
-    parameter real tail_capacitance_ff = 130.0
+    parameter real tail_capacitance_ff = 130.0,
+    parameter real amplifier_current_ua = 7.0,
+    parameter real amplifier_gm_us = 170.0,
+    parameter real amplifier_gmb_us = 34.0,
+    parameter real amplifier_degeneration_kohm = 2.5,
+    parameter real amplifier_load_kohm = 29.0,
+    parameter real amplifier_capacitance_ff = 570.0,
+    parameter real amplifier_offset_mv = 0.0
 ) (
     input  real        rf_v,
     input  real        lo_v,
     input  logic       lo_running,
+    input  logic       ifa_en,
     input  logic [5:0] trim,
     input  logic       swap,
     input  logic       compare_clock,
     input  logic       rst_n,
     output real        if_v,
+    output real        ifa_v,
     output logic       compare
 );
 
@@ -248,9 +304,17 @@ module hamix_model #(
         .load_kohm(load_kohm), .if_capacitance_ff(if_capacitance_ff), .time_step_ps(time_step_ps)
     ) load (.tick(tick), .switched_ua(switched_ua), .static_mv(static_mv), .if_v(if_v));
 
+    hamix_model_amplifier #(
+        .amplifier_current_ua(amplifier_current_ua), .amplifier_gm_us(amplifier_gm_us),
+        .amplifier_gmb_us(amplifier_gmb_us), .amplifier_degeneration_kohm(amplifier_degeneration_kohm),
+        .amplifier_load_kohm(amplifier_load_kohm), .amplifier_capacitance_ff(amplifier_capacitance_ff),
+        .amplifier_offset_mv(amplifier_offset_mv), .time_step_ps(time_step_ps)
+    ) amplifier (.tick(tick), .enable(ifa_en), .in_v(if_v), .out_v(ifa_v));
+
+    // the comparator's select follows IFA_EN
     hamix_model_comparator #(
         .threshold_swap_low_mv(threshold_swap_low_mv), .threshold_swap_high_mv(threshold_swap_high_mv),
         .decision_ns(decision_ns)
-    ) comparator (.if_v(if_v), .swap(swap), .compare_clock(compare_clock), .rst_n(rst_n), .compare(compare));
+    ) comparator (.if_v(ifa_en ? ifa_v : if_v), .swap(swap), .compare_clock(compare_clock), .rst_n(rst_n), .compare(compare));
 
 endmodule

@@ -27,7 +27,15 @@ module hamix_model_gain #(
     parameter real threshold_swap_high_mv = 0.0,
     parameter real decision_ns = 5.0,
     parameter real time_step_ps = 20.0,
-    parameter real tail_capacitance_ff = 130.0
+    parameter real tail_capacitance_ff = 130.0,
+    parameter real amplifier_current_ua = 7.0,
+    parameter real amplifier_gm_us = 170.0,
+    parameter real amplifier_gmb_us = 34.0,
+    parameter real amplifier_degeneration_kohm = 2.5,
+    parameter real amplifier_load_kohm = 29.0,
+    parameter real amplifier_capacitance_ff = 570.0,
+    parameter real amplifier_offset_mv = 0.0,
+    parameter int  ifa_en = 0
 );
 
     localparam real PI = 3.14159265358979;
@@ -35,7 +43,7 @@ module hamix_model_gain #(
     localparam real LO_HZ = 431.92e6;
     localparam real SECOND_RF_HZ = 434.92e6;
 
-    real    rf_v = 0.0, lo_v = 0.0, if_v;
+    real    rf_v = 0.0, lo_v = 0.0, if_v, ifa_v;
     logic   compare;
     integer record;
     string  record_path;
@@ -50,10 +58,14 @@ module hamix_model_gain #(
         .trim_weight_3_mv(trim_weight_3_mv), .trim_weight_4_mv(trim_weight_4_mv),
         .trim_weight_5_mv(trim_weight_5_mv), .threshold_swap_low_mv(threshold_swap_low_mv),
         .threshold_swap_high_mv(threshold_swap_high_mv), .decision_ns(decision_ns),
-        .time_step_ps(time_step_ps), .tail_capacitance_ff(tail_capacitance_ff)
+        .time_step_ps(time_step_ps), .tail_capacitance_ff(tail_capacitance_ff),
+        .amplifier_current_ua(amplifier_current_ua), .amplifier_gm_us(amplifier_gm_us),
+        .amplifier_gmb_us(amplifier_gmb_us), .amplifier_degeneration_kohm(amplifier_degeneration_kohm),
+        .amplifier_load_kohm(amplifier_load_kohm), .amplifier_capacitance_ff(amplifier_capacitance_ff),
+        .amplifier_offset_mv(amplifier_offset_mv)
     ) model (
-        .rf_v(rf_v), .lo_v(lo_v), .lo_running(1'b1), .trim(6'd32), .swap(1'b0),
-        .compare_clock(1'b0), .rst_n(1'b1), .if_v(if_v), .compare(compare)
+        .rf_v(rf_v), .lo_v(lo_v), .lo_running(1'b1), .ifa_en(ifa_en != 0), .trim(6'd32), .swap(1'b0),
+        .compare_clock(1'b0), .rst_n(1'b1), .if_v(if_v), .ifa_v(ifa_v), .compare(compare)
     );
 
     // tones, held for one filter step
@@ -71,7 +83,7 @@ module hamix_model_gain #(
         $fdisplay(record, "time if gate");
         forever begin
             #(sample_ps);
-            $fdisplay(record, "%.6e %.9e %.9e", $realtime * 1e-12, if_v, rf_v);
+            $fdisplay(record, "%.6e %.9e %.9e", $realtime * 1e-12, ifa_en ? ifa_v : if_v, rf_v);
         end
     end
 

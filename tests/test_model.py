@@ -69,6 +69,26 @@ def test_probe_cells_bring_out_the_inner_nets():
     assert len(body) == len(model.subcircuit(CORE, "hamix_core")[1])
     _, copy = model.subcircuit(text, "hamix_degeneration_copy")
     assert copy == ["X14 tailp tailn vss sky130_fd_pr__res_high_po_1p41 l=11.8"]
+    ports, copy = model.subcircuit(text, "hamix_amplifier_degeneration_copy")
+    assert ports == ["tailp", "tailn", "vss"]
+    assert copy == ["xrdeg tailp tailn vss sky130_fd_pr__res_high_po w=1.41 l=9.6"]
+
+
+def test_amplifier_fingers_by_gate_with_their_sources():
+    _, body = model.subcircuit(CORE, "hamix_ifamp")
+    fingers, sources = model.amplifier_devices(model.instances(body))
+    assert fingers == {"p": ["xmp"], "n": ["xmn"]}
+    assert sources == {"p": "tailp", "n": "tailn"}
+    with pytest.raises(model.BenchError):
+        model.amplifier_devices([instance for instance in model.instances(body) if instance.name != "xmn"])
+
+
+def test_amplifier_law_is_gm_rl_over_the_degeneration_and_saturates():
+    current, gm, gmb, degeneration, load = 7e-6, 170e-6, 34e-6, 2.5e3, 29e3
+    small = model.amplifier_output(1e-4, current, gm, gmb, degeneration, load)
+    assert small / 1e-4 == pytest.approx(gm * load / (1 + (gm + gmb) * degeneration / 2), rel=1e-3)
+    assert model.amplifier_output(-1e-4, current, gm, gmb, degeneration, load) == pytest.approx(-small, rel=1e-9)
+    assert model.amplifier_output(2.0, current, gm, gmb, degeneration, load) == pytest.approx(2 * current * load, rel=1e-6)
 
 
 def test_missing_degeneration_fails():
@@ -81,11 +101,13 @@ def test_missing_degeneration_fails():
 
 def test_flatten_drops_cells_and_replaces_the_kit_call():
     cells = set(model.subcircuit_names(CORE))
-    text = model.flatten_deck(os.path.join(CASES, "flatten", "benches", "deck.sp"), "/run/header.spice",
+    header = os.path.join(CASES, "flatten", "header.spice")
+    text = model.flatten_deck(os.path.join(CASES, "flatten", "benches", "deck.sp"), header,
                               "/run/cells.spice", cells, root="/project")
     lines = text.splitlines()
-    assert lines[:3] == ["a deck to flatten", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[:3] == ["a deck to flatten", f".include {header}", ".include /run/cells.spice"]
     assert ".param level=2m" in lines
+    assert not any("ifa_en=0" in line for line in lines)
     assert not any("vdd=" in line for line in lines)
     assert not any("never be read" in line or "hamix_core.sp" in line or "hamix_bias.sp" in line for line in lines)
     assert '.model logic d_cosim simulation="/project/build/cosim/logic.so"' in lines
@@ -96,7 +118,8 @@ def test_flatten_drops_cells_and_replaces_the_kit_call():
 def test_flatten_fails_on_a_missing_include_or_two_kit_calls():
     for name in ("missing.sp", "two_libraries.sp"):
         with pytest.raises(model.BenchError):
-            model.flatten_deck(os.path.join(CASES, "flatten", "benches", name), "h", "n", {"hamix_core"})
+            model.flatten_deck(os.path.join(CASES, "flatten", "benches", name),
+                               os.path.join(CASES, "flatten", "header.spice"), "n", {"hamix_core"})
 
 
 def test_figures_must_be_printed_and_finite():

@@ -29,3 +29,15 @@ Cw2 tailp tailn 5.6e-15
 .subckt hamix_bias VDD VSS IREF VBN VBP VBPC VRFCM VLOCM
 xreference tail_ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9.4 l=20 $ a schematic comment
 .ends hamix_bias
+
+.subckt hamix_ifamp VDD VSS INP INN OUTP OUTN VBN IFA_EN
+xmp OUTN INP tailp VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2
+xmn OUTP INN tailn VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=2
+xtp sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4
+xtn sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=4
+xrdeg tailp tailn VSS sky130_fd_pr__res_high_po w=1.41 l=9.6
+xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=121
+xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=121
+xsp tailp IFA_EN sinkp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xsn tailn IFA_EN sinkn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends hamix_ifamp
