@@ -1,4 +1,4 @@
-.subckt hamix_comp VDD VSS INP INN CLK SWAP RST_N OUT
+.subckt hamix_comp VDD VSS INP INN INAP INAN CLK SWAP IFA_EN RST_N OUT
 
 * clock buffer
 xckp1 clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the bridge sees one gate pair
@@ -12,11 +12,41 @@ xswn1 swapb SWAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xswp2 swapi swapb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswn2 swapi swapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* input swap
-xtpp1 INP swapi gp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pfet alone, its VSG is the IF common mode: 3.8 kOhm at slow_cold with 0.3 V over its 0.69 V threshold, where a plain gate is off
-xtnp1 INN swapi gn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, since on-resistance mismatch turns the pair's kickback into offset that the swap does not cancel
-xtpp2 INP swapb gn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtnp2 INN swapb gp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mode drive
+xifp1 ifa_enb IFA_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static while the comparator runs
+xifn1 ifa_enb IFA_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xifp2 ifa_eni ifa_enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xifn2 ifa_eni ifa_enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* select decode
+xdsp1 straight_if_n ifa_enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds off gates high
+xdsp2 straight_if_n swapb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdsn1 straight_if_n ifa_enb straight_if_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series hold the low gate line against the kickback as firmly as one minimum nfet
+xdsn2 straight_if_x swapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdwp1 swapped_if_n ifa_enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdwp2 swapped_if_n swapi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdwn1 swapped_if_n ifa_enb swapped_if_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdwn2 swapped_if_x swapi VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdap1 straight_ifa_n ifa_eni VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdap2 straight_ifa_n swapb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdan1 straight_ifa_n ifa_eni straight_ifa_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdan2 straight_ifa_x swapb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdbp1 swapped_ifa_n ifa_eni VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbp2 swapped_ifa_n swapi VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbn1 swapped_ifa_n ifa_eni swapped_ifa_x VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdbn2 swapped_ifa_x swapi VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* input select, if pair
+xtpp1 INP straight_if_n gp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pfet alone, its VSG is the IF common mode: 3.8 kOhm at slow_cold with 0.3 V over its 0.69 V threshold, where a plain gate is off
+xtnp1 INN straight_if_n gn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, since on-resistance mismatch turns the pair's kickback into offset that the swap does not cancel
+xtpp2 INP swapped_if_n gn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtnp2 INN swapped_if_n gp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input select, amplifier pair
+xtap1 INAP straight_ifa_n gp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 0.8 um: at 0.35 um an off gate from VDD into the selected if pair leaks 0.36 uA at fast_hot, at 0.8 um 8 nA; at slow_cold and 1.2 V still 0.43 V over its 0.78 V threshold, 5.1 kOhm
+xtan1 INAN straight_ifa_n gn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: residual at most 0.14 mV in this mode for 67 fF on each amplifier output; 8 um with L = 1 um gives 0.043 mV for 122 fF
+xtap2 INAP swapped_ifa_n gn VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtan2 INAN swapped_ifa_n gp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail
 xtail tail clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, integrates for about 4 ns so the kickback through the swap gates averages out
@@ -75,5 +105,7 @@ xdn qd q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 * wire loads
 cw_inp INP VSS 10f $ input line from the IF
 cw_inn INN VSS 10f $ input line from the IF
+cw_inap INAP VSS 10f $ input line from the amplifier
+cw_inan INAN VSS 10f $ input line from the amplifier
 cw_clki clki VSS 3f $ clock to tail and precharge
 .ends hamix_comp
