@@ -15,7 +15,7 @@ xbias VDD VSS IREF VBN VBP VBPC VRFCM VLOCM hamix_bias
 xcore VDD VSS RFP RFN LOGP LOGN IFP IFN VBN hamix_core
 xlonet LOP LON LOGP LOGN VLOCM VSS hamix_lonet
 xtrimdac VDD VSS VBP VBPC IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 hamix_trimdac
-xcomp VDD VSS IFP IFN COMPARE_CLOCK SWAP RST_N COMPARE hamix_comp
+xcomp VDD VSS IFP IFN VDD VDD COMPARE_CLOCK SWAP VSS RST_N COMPARE hamix_comp
 
 * calibration logic
 alogic_in [CLK RST_N CAL_EN COMPARE] [clk_d rst_n_d cal_en_d compare_d] hamix_logic_in
