@@ -58,5 +58,5 @@ xbias vdd vss iref vbn vbp vbpc vrfcm vlocm hamix_bias
 xcore vdd vss rfp rfn logp logn ifp ifn vbn quadp quadn tailp tailn hamix_core_probe
 xlonet lop lon logp logn vlocm vss hamix_lonet
 xtrimdac vdd vss vbp vbpc ifp ifn d0 d1 d2 d3 d4 d5 hamix_trimdac
-xcomp vdd vss ifp ifn compare_clock swap rst_n compare hamix_comp
+xcomp vdd vss ifp ifn vdd vdd compare_clock swap vss rst_n compare hamix_comp
 .end

@@ -37,7 +37,7 @@ cifn ifn 0 0.5p
 xbias vdd vss iref vbn vbp vbpc vrfcm vlocm hamix_bias
 xcore vdd vss rfp rfn logp logn ifp ifn vbn hamix_core
 xtrimdac vdd vss vbp vbpc ifp ifn code_low code_low code_low code_low code_low code_high hamix_trimdac
-xcomp vdd vss ifp ifn compare_clock swap rst_n compare hamix_comp
+xcomp vdd vss ifp ifn vdd vdd compare_clock swap vss rst_n compare hamix_comp
 
 .control
 set num_threads=1
