@@ -1,6 +1,14 @@
 hamix comparator offset in both swap states and decision time
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
+
+* mode: 0 compares INP with INN, 1 compares INAP with INAN
+.param ifa_en=0
+
+* amplifier output, each side: load to VDD and sink current when on
+.param ifa_load=29e3
+.param ifa_sink=7u
+
 .option klu reltol=1e-5
 .include ../spice/hamix_comp.sp
 .include board.sp
@@ -10,16 +18,34 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vboard board_vdd 0 {vdd}
 
-* if nodes as the core drives them: its loads, its 15 uA less the DAC's 0.6 uA at mid-scale, and the baseband load
-xrlp vdd inp vss sky130_fd_pr__res_high_po w=2 l=244.8
-xrln vdd inn vss sky130_fd_pr__res_high_po w=2 l=244.8
+* deck parameters for the control block, in V, kOhm and uA
+vparameter_mode parameter_mode 0 {ifa_en}
+vparameter_load parameter_load 0 {ifa_load / 1e3}
+vparameter_sink parameter_sink 0 {ifa_sink / 1e-6}
+
+* if nodes as the core drives them: its loads, its 15 uA less the DAC's 0.6 uA at mid-scale, and the baseband load, or in the amplifier mode the amplifier's input and wiring
+xrlp vdd inp_load vss sky130_fd_pr__res_high_po w=2 l=244.8
+xrln vdd inn_load vss sky130_fd_pr__res_high_po w=2 l=244.8
+vmeterp inp_load inp 0
+vmetern inn_load inn 0
 isinkp inp 0 14.4u
 isinkn inn 0 14.4u
-cinp inp 0 0.5p
-cinn inn 0 0.5p
+cinp inp 0 {0.5p - 0.4p * ifa_en}
+cinn inn 0 {0.5p - 0.4p * ifa_en}
+
+* amplifier outputs: its loads on the core's sheet, its sinks, off in the default mode, and the baseband load
+xrlap vdd inap_load vss sky130_fd_pr__res_high_po w=2 l={244.8 * ifa_load / 40e3}
+xrlan vdd inan_load vss sky130_fd_pr__res_high_po w=2 l={244.8 * ifa_load / 40e3}
+vmeterap inap_load inap 0
+vmeteran inan_load inan 0
+isinkap inap 0 {ifa_sink * ifa_en}
+isinkan inan 0 {ifa_sink * ifa_en}
+cinap inap 0 0.5p
+cinan inan 0 0.5p
 
 * input steps for the decision time, idle during the search
 itoggle inn inp pulse(0 0 230n 1n 1n 249n 500n)
+itoggle_amplifier inan inap pulse(0 0 230n 1n 1n 249n 500n)
 
 * clock, swap and reset through logic-sized drivers
 * The comparator evaluates while clk is high, from 100 ns, 350 ns and 600 ns.
@@ -29,26 +55,53 @@ vswap swap_source 0 {vdd}
 xswap swap_source swap board_vdd vss board_inverter
 vreset reset_source 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
 xreset reset_source rst_n board_vdd vss board_inverter
+vmode mode_source 0 {vdd - vdd * ifa_en}
+xmode mode_source ifa_en board_vdd vss board_inverter
 
 * logic input
 xlogic_p logic out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlogic_n logic out vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 cw_out out 0 5f
 
-xdut vdd vss inp inn clk swap rst_n out hamix_comp
+xdut vdd vss inp inn inap inan clk swap ifa_en rst_n out hamix_comp
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(clk) v(out) v(vdd)
-set sink = 14.4e-6
-set load = 40e3
+save v(inp) v(inn) v(inap) v(inan) v(clk) v(out) v(vdd) v(parameter_mode) v(parameter_load) v(parameter_sink) i(vmeterp) i(vmetern) i(vmeterap) i(vmeteran)
 set overdrive = 0.1e-3
 
 op
 let supply_level = v(vdd)
-let common_mode_v = (v(inp) + v(inn)) / 2
 set supply = "$&supply_level"
+* the search sets the sinks of the selected pair and steps its toggle
+if v(parameter_mode) > 0.5
+  set node_p = inap
+  set node_n = inan
+  set meter_p = vmeterap
+  set meter_n = vmeteran
+  set sink_p = isinkap
+  set sink_n = isinkan
+  set toggle = itoggle_amplifier
+  let load_value = 1e3 * v(parameter_load)
+  let sink_value = 1e-6 * v(parameter_sink)
+else
+  set node_p = inp
+  set node_n = inn
+  set meter_p = vmeterp
+  set meter_n = vmetern
+  set sink_p = isinkp
+  set sink_n = isinkn
+  set toggle = itoggle
+  let load_value = 40e3
+  let sink_value = 14.4e-6
+end
+set load = "$&load_value"
+set sink = "$&sink_value"
+let common_mode_v = (v($node_p) + v($node_n)) / 2
+* at rest the sinks are equal, so the loads' difference is the current that the comparator draws from the pair
+let rest_current_na = 1e9 * abs(i($meter_p) - i($meter_n))
 echo "common_mode_v = $&common_mode_v"
+echo "rest_current_na = $&rest_current_na"
 destroy all
 
 * binary search of the threshold, judged at the second decision, which follows a full cycle as in a calibration
@@ -58,7 +111,7 @@ foreach state 0 1
   else
     alter vswap dc = 0
   end
-  alter @itoggle[pulse] = [ 0 0 230n 1n 1n 249n 500n ]
+  alter $toggle pulse = [ 0 0 230n 1n 1n 249n 500n ]
   set lower = -40e-3
   set upper = 40e-3
   set found_lower = 0
@@ -68,10 +121,10 @@ foreach state 0 1
     let offset_current = middle / $load / 2
     let current_p = $sink - offset_current
     let current_n = $sink + offset_current
-    alter isinkp dc = $&current_p
-    alter isinkn dc = $&current_n
+    alter $sink_p dc = $&current_p
+    alter $sink_n dc = $&current_n
     tran 0.5n 475n
-    let difference = v(inp) - v(inn)
+    let difference = v($node_p) - v($node_n)
     let out_level = v(out) - 0.5 * v(vdd)
     meas tran input avg difference from=310n to=348n
     meas tran decision find out_level at=470n
@@ -114,11 +167,11 @@ foreach state 0 1
   let offset_current = centre / $load / 2
   let current_p = $sink - offset_current
   let current_n = $sink + offset_current
-  alter isinkp dc = $&current_p
-  alter isinkn dc = $&current_n
+  alter $sink_p dc = $&current_p
+  alter $sink_n dc = $&current_n
   let toggle_high = step_current
   let toggle_low = -step_current
-  alter @itoggle[pulse] = [ $&toggle_high $&toggle_low 230n 1n 1n 249n 500n ]
+  alter $toggle pulse = [ $&toggle_high $&toggle_low 230n 1n 1n 249n 500n ]
   tran 0.5n 725n
   let half = 0.5 * v(vdd)[0]
   meas tran fall_delay trig v(clk) val=$&half rise=2 targ v(out) val=$&half fall=1
