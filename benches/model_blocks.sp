@@ -68,6 +68,6 @@ xbias vdd vss iref vbn vbp vbpc vrfcm vlocm hamix_bias
 xcore vdd vss rfp rfn logp logn ifp ifn vbn quadp quadn tailp tailn hamix_core_probe
 xlonet lop lon logp logn vlocm vss hamix_lonet
 xtrimdac vdd vss vbp vbpc ifp ifn d0 d1 d2 d3 d4 d5 hamix_trimdac
-xcomp vdd vss ifp ifn compare_clock swap rst_n compare hamix_comp
+xcomp vdd vss ifp ifn ifap ifan compare_clock swap ifa_en rst_n compare hamix_comp
 xifamp vdd vss ifp ifn ifap ifan vbn ifa_en hamix_ifamp
 .end

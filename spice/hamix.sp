@@ -16,7 +16,7 @@ xbias VDD VSS IREF VBN VBP VBPC VRFCM VLOCM hamix_bias
 xcore VDD VSS RFP RFN LOGP LOGN IFP IFN VBN hamix_core
 xlonet LOP LON LOGP LOGN VLOCM VSS hamix_lonet
 xtrimdac VDD VSS VBP VBPC IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 hamix_trimdac
-xcomp VDD VSS IFP IFN COMPARE_CLOCK SWAP RST_N COMPARE hamix_comp
+xcomp VDD VSS IFP IFN IFAP IFAN COMPARE_CLOCK SWAP IFA_EN RST_N COMPARE hamix_comp
 xifamp VDD VSS IFP IFN IFAP IFAN VBN IFA_EN hamix_ifamp
 
 * calibration logic
