@@ -1,6 +1,6 @@
 hamix power-up calibration
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 rf_amplitude=0
+.param vdd=1.8 rf_amplitude=0 ifa_en=0
 .option klu
 .include mixer_setup.sp
 

@@ -1,6 +1,6 @@
 hamix input compression
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 rf_amplitude=1.6m
+.param vdd=1.8 rf_amplitude=1.6m ifa_en=0
 .option klu
 .include mixer_setup.sp
 

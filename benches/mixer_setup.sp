@@ -22,6 +22,10 @@ rlon lon_source lon 50
 vreset rst_n_source 0 pwl(0 {vdd} 10n {vdd} 20n 0 200n 0 210n {vdd})
 rreset rst_n_source rst_n 1k
 
+* amplifier mode select, held through the run
+vifa_en ifa_en_source 0 {ifa_en*vdd}
+rifa_en ifa_en_source ifa_en 1k
+
 * clock through a real inverter on its own supply, outside the power figure
 xclock clock_source clk board_vdd vss board_inverter
 vboard board_vdd 0 {vdd}
@@ -32,4 +36,4 @@ cifn ifn 0 0.5p
 cdone cal_done 0 10f
 csat cal_sat 0 10f
 
-xdut vdd vss iref rfp rfn vrfcm lop lon ifp ifn clk rst_n cal_en cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 hamix
+xdut vdd vss iref rfp rfn vrfcm lop lon ifp ifn clk rst_n cal_en ifa_en cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 hamix

@@ -1,6 +1,6 @@
 // vlnggen reorders ports, so the co-simulated wrapper has one input vector and one output vector.
 module hamix_cal_cosim (
-    input  logic [3:0] stimulus,
+    input  logic [4:0] stimulus,
     output logic [9:0] response
 );
 
@@ -8,9 +8,10 @@ module hamix_cal_cosim (
     logic       swap, compare_clock, cal_done, cal_sat;
 
     hamix_cal calibration (
-        .clk          (stimulus[3]),
-        .rst_n        (stimulus[2]),
-        .cal_en       (stimulus[1]),
+        .clk          (stimulus[4]),
+        .rst_n        (stimulus[3]),
+        .cal_en       (stimulus[2]),
+        .ifa_en       (stimulus[1]),
         .compare      (stimulus[0]),
         .trim         (trim),
         .swap         (swap),

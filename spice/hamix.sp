@@ -8,7 +8,7 @@
 .model hamix_logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model hamix_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
-.subckt hamix VDD VSS IREF RFP RFN VRFCM LOP LON IFP IFN CLK RST_N CAL_EN CAL_DONE CAL_SAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt hamix VDD VSS IREF RFP RFN VRFCM LOP LON IFP IFN CLK RST_N CAL_EN IFA_EN CAL_DONE CAL_SAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * analog
 xbias VDD VSS IREF VBN VBP VBPC VRFCM VLOCM hamix_bias
@@ -18,7 +18,7 @@ xtrimdac VDD VSS VBP VBPC IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 hamix_trim
 xcomp VDD VSS IFP IFN COMPARE_CLOCK SWAP RST_N COMPARE hamix_comp
 
 * calibration logic
-alogic_in [CLK RST_N CAL_EN COMPARE] [clk_d rst_n_d cal_en_d compare_d] hamix_logic_in
-alogic [clk_d rst_n_d cal_en_d compare_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d swap_d compare_clock_d cal_done_d cal_sat_d] hamix_cal_logic
+alogic_in [CLK RST_N CAL_EN IFA_EN COMPARE] [clk_d rst_n_d cal_en_d ifa_en_d compare_d] hamix_logic_in
+alogic [clk_d rst_n_d cal_en_d ifa_en_d compare_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d swap_d compare_clock_d cal_done_d cal_sat_d] hamix_cal_logic
 alogic_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d swap_d compare_clock_d cal_done_d cal_sat_d] [TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP COMPARE_CLOCK CAL_DONE CAL_SAT] hamix_logic_out
 .ends hamix
