@@ -14,7 +14,8 @@ CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
 
-.PHONY: all setup cosim gds plots sim test unit signoff mismatch crossings flow model-compression model-temperature model-calibration clean
+.PHONY: all setup cosim gds plots sim test unit signoff mismatch crossings flow model-compression model-temperature model-calibration \
+  model-parameters comparator-thresholds clean
 
 all: setup cosim gds
 
@@ -79,10 +80,26 @@ mismatch: $(COSIM) $(GDS)
 	done
 	python3 benches/mismatch.py table build/mismatch/records.csv doc/mismatch_records.rst
 
-# calibration of 1,000 drawn mixer and comparator offsets on the model with hamix_cal, outside CI
+# calibration of 1,000 drawn mixer and comparator offsets at each corner on the model with hamix_cal, outside CI
 model-calibration: setup
 	mkdir -p doc/records
 	python3 benches/logic/calibration_record.py doc/records/model_calibration.csv
+
+# the model bench's parameters and the comparator's thresholds with mismatch at three corners, which the logic
+# bench and the model calibration record read from their committed records; outside CI
+model-parameters: setup $(COSIM) $(GDS)
+	mkdir -p build doc/records
+	signoff sim signoff/hamix.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/model_parameters \
+	  > build/model_parameters.log 2>&1 || { tail -20 build/model_parameters.log; exit 1; }
+	python3 benches/logic/records.py model build/model_parameters/spec/model doc/records/model_parameters.csv
+
+comparator-thresholds: setup
+	mkdir -p build doc/records
+	signoff sim signoff/hamix.toml comp --corner tt,slow_cold,fast_hot --samples 10 -j 2 \
+	  --out build/comparator_thresholds > build/comparator_thresholds.log 2>&1 \
+	  || { tail -20 build/comparator_thresholds.log; exit 1; }
+	python3 benches/logic/records.py comparator build/comparator_thresholds/spec/comp \
+	  doc/records/comparator_thresholds.csv
 
 unit: setup
 	python3 -m pytest -q tests
