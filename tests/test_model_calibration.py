@@ -9,10 +9,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 import calibration_record  # noqa: E402
+import records as logic_records  # noqa: E402
 import run as logic_run  # noqa: E402
 
 MIXER = np.array([-3.125, 12.0, -55.0])
 COMPARATOR = np.array([4.5, -1.25, 0.0])
+RESIDUAL = np.array([0.021, -0.013, 0.0])
 
 
 def samples():
@@ -20,15 +22,17 @@ def samples():
 
 
 def test_collect_known_answer():
-    records = calibration_record.collect(samples(), MIXER, COMPARATOR)
+    records = calibration_record.collect("tt", samples(), MIXER, COMPARATOR, RESIDUAL)
     assert [record["sample"] for record in records] == [0, 1, 2]
     assert records[0]["code"] == 34
     assert records[1]["if_after_mv"] == pytest.approx(0.25)
     assert records[2]["cal_sat"] == 1
+    assert records[1]["swap_residual_mv"] == pytest.approx(-0.013)
+    assert records[0]["corner"] == "tt"
 
 
 def test_collect_keeps_sample_order_whatever_the_log_order():
-    records = calibration_record.collect(samples()[::-1], MIXER, COMPARATOR)
+    records = calibration_record.collect("tt", samples()[::-1], MIXER, COMPARATOR, RESIDUAL)
     assert [record["sample"] for record in records] == [0, 1, 2]
 
 
@@ -36,13 +40,14 @@ def test_collect_keeps_sample_order_whatever_the_log_order():
     lambda lines: lines[:2],
     lambda lines: lines + lines[:1],
     lambda lines: [dict(lines[0], mixer_mv=-3.0)] + lines[1:],
+    lambda lines: [dict(lines[0], residual_mv=0.5)] + lines[1:],
     lambda lines: [dict(lines[0], calibrations=0)] + lines[1:],
     lambda lines: [{key: value for key, value in lines[0].items() if key != "code"}] + lines[1:],
     lambda lines: lines + [dict(lines[0], sample=7)],
 ])
 def test_collect_refuses_missing_repeated_or_foreign_samples(change):
     with pytest.raises(calibration_record.RecordError):
-        calibration_record.collect(change(samples()), MIXER, COMPARATOR)
+        calibration_record.collect("tt", change(samples()), MIXER, COMPARATOR, RESIDUAL)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -63,7 +68,7 @@ def test_summary_of_nothing_fails():
 
 
 def test_csv_says_it_is_generated_and_reads_back(tmp_path):
-    records = calibration_record.collect(samples(), MIXER, COMPARATOR)
+    records = calibration_record.collect("tt", samples(), MIXER, COMPARATOR, RESIDUAL)
     path = tmp_path / "record.csv"
     calibration_record.write_csv(path, records)
     lines = path.read_text().splitlines()
@@ -75,14 +80,23 @@ def test_csv_says_it_is_generated_and_reads_back(tmp_path):
 
 
 def test_draw_is_repeatable_with_the_stated_sigmas():
-    mixer, comparator = calibration_record.draw()
-    again, _ = calibration_record.draw()
-    assert np.array_equal(mixer, again)
-    assert np.std(mixer) == pytest.approx(calibration_record.MIXER_SIGMA_MV, rel=0.1)
-    assert np.std(comparator) == pytest.approx(calibration_record.COMPARATOR_SIGMA_MV, rel=0.1)
+    comparator_samples = logic_records.read_comparator()
+    for corner in logic_records.CORNERS:
+        mixer, comparator, residual = calibration_record.draw(corner, comparator_samples[corner])
+        again, _, _ = calibration_record.draw(corner, comparator_samples[corner])
+        assert np.array_equal(mixer, again)
+        assert np.std(mixer) == pytest.approx(calibration_record.MIXER_SIGMA_MV[corner], rel=0.1)
+        offsets = [(sample["offset_swap_low_mv"] - sample["offset_swap_high_mv"]) / 2
+                   for sample in comparator_samples[corner]]
+        assert np.std(comparator) == pytest.approx(np.std(offsets, ddof=1), rel=0.1)
+        assert np.max(np.abs(residual)) < 1.0
+    tt, _, _ = calibration_record.draw("tt", comparator_samples["tt"])
+    slow, _, _ = calibration_record.draw("slow_cold", comparator_samples["slow_cold"])
+    assert not np.array_equal(tt, slow)
 
 
 def test_offsets_source_lists_each_sample():
-    text = calibration_record.offsets_source(MIXER, COMPARATOR)
+    text = calibration_record.offsets_source(MIXER, COMPARATOR, RESIDUAL)
     assert "        2: return -55.000;" in text
     assert "        0: return 4.500;" in text
+    assert "        1: return -0.0130;" in text

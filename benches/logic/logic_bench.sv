@@ -5,7 +5,7 @@
 
 package logic_bench;
 
-    localparam int CASES = 11;
+    localparam int CASES = 12;
     localparam int KINDS = 9;
 
     // case numbers
@@ -17,9 +17,13 @@ package logic_bench;
     localparam int BACK_TO_BACK = 5;
     localparam int SATURATION_CASE = 6;
     localparam int LATE_LO = 7;
-    localparam int CLOCK_STOPPED = 8;
-    localparam int SWEEP = 9;
-    localparam int RECORD = 10;
+    localparam int MODE_CHANGE = 8;
+    localparam int CLOCK_STOPPED = 9;
+    localparam int SWEEP = 10;
+    localparam int RECORD = 11;
+
+    // the corner whose model parameters the bench was compiled with
+    localparam string CORNER = `HAMIX_CORNER;
 
     // kinds of check
     localparam int SEQUENCE = 0;
@@ -36,6 +40,7 @@ package logic_bench;
     int  failures [CASES * KINDS];
     int  calibrations [CASES];
     int  saturated [CASES];
+    int  residuals [CASES];
     real residual_low_mv [CASES];
     real residual_high_mv [CASES];
     real bound_low_mv [CASES];
@@ -54,6 +59,7 @@ package logic_bench;
             BACK_TO_BACK: return "back_to_back";
             SATURATION_CASE: return "saturation";
             LATE_LO: return "late_lo";
+            MODE_CHANGE: return "mode_change";
             CLOCK_STOPPED: return "clock_stopped";
             SWEEP: return "sweep";
             RECORD: return "record";
@@ -81,6 +87,11 @@ package logic_bench;
         return (^value) === 1'bx;
     endfunction
 
+    // CAL_SAT marks a pass whose crossing lies in the first or the last step of the span or beyond it
+    function automatic bit saturating(input int code);
+        return code == 0 || code >= 62;
+    endfunction
+
     function automatic void tally(input int case_index, input int kind, input bit passed);
         checks[case_index * KINDS + kind] += 1;
         if (!passed) failures[case_index * KINDS + kind] += 1;
@@ -92,16 +103,19 @@ package logic_bench;
         if (!passed) $display("miss %s at %.1f ns: outcome: %s", case_name(case_index), $realtime, message);
     endfunction
 
+    // A calibration that saw a mode change is counted, and its IF is not judged.
     function automatic void record_result(input int case_index, input real residual_mv, input real low_mv,
-                                          input real high_mv, input bit sat);
-        if (!sat) begin
-            if (calibrations[case_index] == saturated[case_index] || residual_mv < residual_low_mv[case_index])
+                                          input real high_mv, input bit sat, input bit judged);
+        if (!sat && judged) begin
+            if (residuals[case_index] == 0 || residual_mv < residual_low_mv[case_index])
                 residual_low_mv[case_index] = residual_mv;
-            if (calibrations[case_index] == saturated[case_index] || residual_mv > residual_high_mv[case_index])
+            if (residuals[case_index] == 0 || residual_mv > residual_high_mv[case_index])
                 residual_high_mv[case_index] = residual_mv;
+            if (residuals[case_index] == 0 || low_mv < bound_low_mv[case_index]) bound_low_mv[case_index] = low_mv;
+            if (residuals[case_index] == 0 || high_mv > bound_high_mv[case_index])
+                bound_high_mv[case_index] = high_mv;
+            residuals[case_index] += 1;
         end
-        bound_low_mv[case_index] = low_mv;
-        bound_high_mv[case_index] = high_mv;
         calibrations[case_index] += 1;
         if (sat) saturated[case_index] += 1;
     endfunction
@@ -132,11 +146,11 @@ package logic_bench;
         total_failures = case_failures(case_index);
         part_field = "";
         if (part != "") part_field = {" part=", part};
-        line = $sformatf("case %s%s result=%s checks=%0d failures=%0d calibrations=%0d saturated=%0d",
-                         case_name(case_index), part_field,
+        line = $sformatf("case %s corner=%s%s result=%s checks=%0d failures=%0d calibrations=%0d saturated=%0d",
+                         case_name(case_index), CORNER, part_field,
                          total_failures == 0 ? "pass" : "fail", case_checks(case_index), total_failures,
                          calibrations[case_index], saturated[case_index]);
-        if (calibrations[case_index] > saturated[case_index])
+        if (residuals[case_index] > 0)
             line = {line, $sformatf(" residual_low_mv=%.3f residual_high_mv=%.3f bound_low_mv=%.3f bound_high_mv=%.3f",
                                     residual_low_mv[case_index], residual_high_mv[case_index],
                                     bound_low_mv[case_index], bound_high_mv[case_index])};
@@ -149,52 +163,21 @@ package logic_bench;
         $display("%s", line);
     endfunction
 
-    // Checks hamix_cal at its ports against the calibration table of the architecture, with its own copy of
-    // the enable synchroniser and of the two passes, and judges each finished calibration on the model's IF.
-    // It is a class so that thousands of copies share one body of code.
-    class calibration_check;
+    // The residual bound and the saturation expectation of one mode, from its weights, thresholds and IF pole.
+    class mode_bounds;
 
-        localparam real SLACK_NS = 1.0;
-        localparam int  PRINT_LIMIT = 4;
-
-        string path;
-        int    case_index;
-        real   period_ns, limit_ns, offset_mv;
-        real   weight_0_mv, weight_1_mv, weight_2_mv, weight_3_mv, weight_4_mv, weight_5_mv;
-        real   threshold_low_mv, threshold_high_mv;
-
-        // bounds from the weights and thresholds
+        real offset_mv;
+        real weight_0_mv, weight_1_mv, weight_2_mv, weight_3_mv, weight_4_mv, weight_5_mv;
+        real threshold_low_mv, threshold_high_mv;
         real step_mv, nonlinearity_mv, settling_mv, swap_residual_mv, low_bound_mv, high_bound_mv;
         bit  must_saturate, must_not_saturate;
 
-        // results for the cases' own checks
-        int  calibrations, done_rises, compare_clock_rises, printed, last_code;
-        bit  last_sat;
-        real last_if_mv, last_residual_mv, last_time_ns;
-
-        // edge history
-        real enable_rise_ns, done_rise_ns, clock_rise_ns, clock_change_ns, previous_clock_rise_ns;
-        real reset_fall_ns, compare_rise_ns, compare_fall_ns, fall_before_rise_ns;
-        int  rises_since_clock;
-
-        // reference
-        bit enable_meta, enable_sync, enable_last, comparator_running, clocked, finished;
-        int step, trial, bit_index, code_a;
-        bit sat_a;
-        int expected_trim;
-        bit expected_swap, expected_sat, expected_done;
-
-        function new(input string where, input int case_number, input real clock_period_ns, input real offset,
-                     input real w0, input real w1, input real w2, input real w3, input real w4, input real w5,
-                     input real threshold_low, input real threshold_high, input real load_kohm,
-                     input real if_capacitance_ff, input real time_step_ps);
-            real line_mv, margin_mv, tau_ns;
+        function new(input real offset, input real w0, input real w1, input real w2, input real w3, input real w4,
+                     input real w5, input real threshold_low, input real threshold_high, input real tau_ns,
+                     input real period_ns, input real time_step_ps);
+            real line_mv, margin_mv;
             int  code, low_a, high_a, low_b, high_b;
 
-            path = where;
-            case_index = case_number;
-            period_ns = clock_period_ns;
-            limit_ns = 5000.0;
             offset_mv = offset;
             weight_0_mv = w0;
             weight_1_mv = w1;
@@ -218,7 +201,6 @@ package logic_bench;
 
             // The IF has half a period, less one filter step, to settle before an evaluate, and the largest
             // code jump before one is the return to mid-scale.
-            tau_ns = load_kohm * if_capacitance_ff * 1e-3;
             settling_mv = weight_5_mv * $exp(-(0.5 * period_ns - time_step_ps * 1e-3) / tau_ns);
 
             // Each pass ends less than a step below its crossing, so the mean, rounded half up, lies between
@@ -232,35 +214,9 @@ package logic_bench;
             high_a = pass_code(threshold_low_mv + margin_mv);
             low_b = pass_code(threshold_high_mv - margin_mv);
             high_b = pass_code(threshold_high_mv + margin_mv);
-            must_saturate = (at_end(low_a) && low_a == high_a) || (at_end(low_b) && low_b == high_b);
-            must_not_saturate = !at_end(low_a) && !at_end(high_a) && !at_end(low_b) && !at_end(high_b);
-
-            calibrations = 0;
-            done_rises = 0;
-            compare_clock_rises = 0;
-            printed = 0;
-            last_code = -1;
-            last_sat = 1'b0;
-            last_if_mv = 0.0;
-            last_residual_mv = 0.0;
-            last_time_ns = 0.0;
-            enable_rise_ns = -1.0;
-            done_rise_ns = -1.0;
-            clock_rise_ns = -1.0;
-            clock_change_ns = -1.0;
-            previous_clock_rise_ns = -1.0;
-            reset_fall_ns = -1.0;
-            compare_rise_ns = -1.0;
-            compare_fall_ns = -1.0;
-            fall_before_rise_ns = -1.0;
-            rises_since_clock = 0;
-            clocked = 1'b0;
-            finished = 1'b0;
-            trial = 32;
-            bit_index = 5;
-            code_a = 0;
-            sat_a = 1'b0;
-            reset_reference();
+            must_saturate = (saturating(low_a) && saturating(high_a)) || (saturating(low_b) && saturating(high_b));
+            must_not_saturate = !saturating(low_a) && !saturating(high_a) && !saturating(low_b)
+                                && !saturating(high_b);
         endfunction
 
         function real magnitude(input real value);
@@ -283,8 +239,78 @@ package logic_bench;
             end
         endfunction
 
-        function bit at_end(input int code);
-            at_end = (code == 0 || code == 63);
+    endclass
+
+    // Checks hamix_cal at its ports against the calibration table of the architecture, with its own copy of
+    // the enable and mode synchronisers and of the two passes, and judges each finished calibration on the
+    // model's IF with the bounds of the mode that it ran in. It is a class so that thousands of copies share
+    // one body of code.
+    class calibration_check;
+
+        localparam real SLACK_NS = 1.0;
+        localparam int  PRINT_LIMIT = 4;
+
+        string      path;
+        int         case_index;
+        real        period_ns, limit_ns;
+        mode_bounds default_mode, amplifier_mode;
+
+        // results for the cases' own checks
+        int  calibrations, done_rises, compare_clock_rises, printed, last_code;
+        bit  last_sat, last_judged;
+        real last_if_mv, last_residual_mv, last_time_ns;
+
+        // edge history
+        real enable_rise_ns, done_rise_ns, clock_rise_ns, clock_change_ns, previous_clock_rise_ns;
+        real reset_fall_ns, compare_rise_ns, compare_fall_ns, fall_before_rise_ns;
+        int  rises_since_clock;
+
+        // reference
+        bit enable_meta, enable_sync, enable_last, comparator_running, clocked, finished;
+        bit mode_meta, mode_sync, mode, mode_moved, search_moved, decided_elsewhere;
+        int step, trial, bit_index, code_a;
+        bit sat_a;
+        int expected_trim;
+        bit expected_swap, expected_sat, expected_done;
+
+        function new(input string where, input int case_number, input real clock_period_ns,
+                     input mode_bounds default_bounds, input mode_bounds amplifier_bounds);
+            path = where;
+            case_index = case_number;
+            period_ns = clock_period_ns;
+            limit_ns = 5000.0;
+            default_mode = default_bounds;
+            amplifier_mode = amplifier_bounds;
+
+            calibrations = 0;
+            done_rises = 0;
+            compare_clock_rises = 0;
+            printed = 0;
+            last_code = -1;
+            last_sat = 1'b0;
+            last_judged = 1'b0;
+            last_if_mv = 0.0;
+            last_residual_mv = 0.0;
+            last_time_ns = 0.0;
+            enable_rise_ns = -1.0;
+            done_rise_ns = -1.0;
+            clock_rise_ns = -1.0;
+            clock_change_ns = -1.0;
+            previous_clock_rise_ns = -1.0;
+            reset_fall_ns = -1.0;
+            compare_rise_ns = -1.0;
+            compare_fall_ns = -1.0;
+            fall_before_rise_ns = -1.0;
+            rises_since_clock = 0;
+            clocked = 1'b0;
+            finished = 1'b0;
+            search_moved = 1'b0;
+            decided_elsewhere = 1'b0;
+            trial = 32;
+            bit_index = 5;
+            code_a = 0;
+            sat_a = 1'b0;
+            reset_reference();
         endfunction
 
         function void miss(input int kind, input string message);
@@ -299,6 +325,10 @@ package logic_bench;
             enable_meta = 1'b0;
             enable_sync = 1'b0;
             enable_last = 1'b0;
+            mode_meta = 1'b0;
+            mode_sync = 1'b0;
+            mode = 1'b0;
+            mode_moved = 1'b0;
             step = 0;
             comparator_running = 1'b0;
             expected_trim = 32;
@@ -337,14 +367,14 @@ package logic_bench;
             compare_fall_ns = now;
         endfunction
 
-        // The bench keeps CAL_EN away from the sampling edge, where its synchroniser and the logic's could
-        // disagree.
-        function void enable_change(input real now);
+        // The bench keeps CAL_EN and IFA_EN away from the sampling edge, where their synchronisers and the
+        // logic's could disagree.
+        function void input_change(input real now, input string name);
             real elapsed_ns;
             elapsed_ns = now - clock_rise_ns;
             if (clock_rise_ns >= 0.0 && elapsed_ns < period_ns + SLACK_NS)
                 `CHECK(OUTCOME, elapsed_ns >= SLACK_NS && elapsed_ns <= period_ns - SLACK_NS,
-                       "the bench moved CAL_EN at a clock edge")
+                       $sformatf("the bench moved %s at a clock edge", name))
         endfunction
 
         // outputs move only at a rising clock edge or a falling reset
@@ -362,8 +392,9 @@ package logic_bench;
         endfunction
 
         // the reference at a rising clock edge, from what the logic samples there
-        function void clock_rise(input real now, input logic rst_n, input logic cal_en, input logic compare);
-            bit  start, high;
+        function void clock_rise(input real now, input logic rst_n, input logic cal_en, input logic ifa_en,
+                                 input logic compare);
+            bit  start, high, changed;
             int  decided;
             real evaluate_ns, precharge_ns, settle_ns;
 
@@ -380,6 +411,7 @@ package logic_bench;
 
             // the table's edge number, where a synchronised rising enable makes this edge 3
             start = enable_sync && !enable_last;
+            changed = mode_sync != mode;
             if (start) step = 3;
             else if (step >= 3 && step <= 15) step += 1;
             else step = 0;
@@ -393,9 +425,10 @@ package logic_bench;
                 expected_done = 1'b0;
             end
 
-            // edges 4 to 15 sample a decision, inverted in pass B
+            // edges 4 to 15 sample a decision, inverted in pass B, from the comparator input that IFA_EN selects
             if (step >= 4 && step <= 15) begin
                 `CHECK(UNKNOWN, !unknown(compare), "sampled decision unknown")
+                if (ifa_en !== mode) decided_elsewhere = 1'b1;
                 high = (step >= 10) ? !compare : compare;
                 decided = high ? (trial & ~(1 << bit_index)) : trial;
                 if (bit_index > 0) begin
@@ -404,7 +437,7 @@ package logic_bench;
                     expected_trim = trial;
                 end else if (step == 9) begin
                     code_a = decided;
-                    sat_a = at_end(decided);
+                    sat_a = saturating(decided);
                     expected_sat = sat_a;
                     trial = 32;
                     bit_index = 5;
@@ -413,7 +446,7 @@ package logic_bench;
                 end else begin
                     expected_trim = (code_a + decided + 1) / 2;
                     expected_swap = 1'b0;
-                    expected_sat = sat_a || at_end(decided);
+                    expected_sat = sat_a || saturating(decided);
                 end
 
                 // a full precharge after the code step, then an evaluate, before the sampling edge
@@ -433,17 +466,29 @@ package logic_bench;
             end
             rises_since_clock = 0;
 
-            // CAL_DONE follows the synchronised enable as it stood before the edge
+            // CAL_DONE follows the synchronised enable as it stood before the edge, unless the synchronised
+            // mode moved away from the one that the search started in
             if (step == 16) begin
-                expected_done = enable_sync;
+                expected_done = enable_sync && !mode_moved && !changed;
+                search_moved = mode_moved || changed || decided_elsewhere;
                 finished = 1'b1;
-            end else if (!enable_sync) begin
+            end else if (!enable_sync || changed) begin
                 expected_done = 1'b0;
+            end
+
+            if (start) begin
+                mode = mode_sync;
+                mode_moved = 1'b0;
+                decided_elsewhere = 1'b0;
+            end else if (changed) begin
+                mode_moved = 1'b1;
             end
 
             enable_last = enable_sync;
             enable_sync = enable_meta;
             enable_meta = cal_en;
+            mode_sync = mode_meta;
+            mode_meta = ifa_en;
 
             // the comparator clock runs from edge 2 to edge 14, one cycle ahead of the first decision
             comparator_running = (enable_sync && !enable_last) || (step >= 3 && step <= 14);
@@ -451,7 +496,8 @@ package logic_bench;
 
         // the outputs a quarter period after a rising edge
         function void after_rise(input logic [5:0] trim, input logic swap, input logic compare_clock,
-                                 input logic cal_done, input logic cal_sat, input real if_v);
+                                 input logic cal_done, input logic cal_sat, input real if_default_v,
+                                 input real if_amplifier_v);
             `CHECK(UNKNOWN, !unknown({trim, swap, compare_clock, cal_done, cal_sat}),
                    $sformatf("unknown output: trim %b swap %b compare_clock %b done %b sat %b",
                              trim, swap, compare_clock, cal_done, cal_sat))
@@ -462,7 +508,7 @@ package logic_bench;
             `CHECK(DONE, cal_done === expected_done,
                    $sformatf("CAL_DONE %b, expected %b at edge %0d", cal_done, expected_done, step))
             `CHECK(TIMING, compare_clock === 1'b0, "comparator clock high while CLK is high")
-            if (finished) judge(trim, cal_sat, if_v);
+            if (finished) judge(trim, cal_sat, mode ? if_amplifier_v : if_default_v);
         endfunction
 
         // the comparator clock a quarter period after a falling edge
@@ -472,24 +518,34 @@ package logic_bench;
                        $sformatf("comparator clock %b, expected %b after edge %0d", compare_clock, expected, step))
         endfunction
 
-        // a finished calibration, one period after the last code step
+        // A finished calibration, one period after the last code step, judged on the IF of the mode that it
+        // started in. One whose synchronised mode moved, or that took a decision in the other mode, has a stale
+        // code by design, and only its CAL_DONE is checked.
         function void judge(input logic [5:0] trim, input logic cal_sat, input real if_v);
-            real if_mv, time_ns;
+            mode_bounds bounds;
+            real        if_mv, time_ns;
+            // Icarus 13 cannot choose between class handles with ?:
+            if (mode) bounds = amplifier_mode;
+            else bounds = default_mode;
             calibrations += 1;
             last_code = trim;
             last_sat = cal_sat;
+            last_judged = !search_moved;
             if_mv = if_v * 1e3;
             last_if_mv = if_mv;
-            last_residual_mv = if_mv - swap_residual_mv;
-            record_result(case_index, last_residual_mv, low_bound_mv - swap_residual_mv,
-                          high_bound_mv - swap_residual_mv, cal_sat === 1'b1);
-            if (must_saturate) `CHECK(SATURATION, cal_sat === 1'b1, "a pass left the span and CAL_SAT is low")
-            if (must_not_saturate)
-                `CHECK(SATURATION, cal_sat === 1'b0, "CAL_SAT set with both crossings in the span")
-            if (cal_sat !== 1'b1)
-                `CHECK(RESIDUAL, if_mv > low_bound_mv && if_mv <= high_bound_mv,
-                       $sformatf("IF %+.3f mV at code %0d, outside %+.3f to %+.3f mV",
-                                 if_mv, trim, low_bound_mv, high_bound_mv))
+            last_residual_mv = if_mv - bounds.swap_residual_mv;
+            record_result(case_index, last_residual_mv, bounds.low_bound_mv - bounds.swap_residual_mv,
+                          bounds.high_bound_mv - bounds.swap_residual_mv, cal_sat === 1'b1, last_judged);
+            if (last_judged) begin
+                if (bounds.must_saturate)
+                    `CHECK(SATURATION, cal_sat === 1'b1, "a pass left the span and CAL_SAT is low")
+                if (bounds.must_not_saturate)
+                    `CHECK(SATURATION, cal_sat === 1'b0, "CAL_SAT set with both crossings inside the span")
+                if (cal_sat !== 1'b1)
+                    `CHECK(RESIDUAL, if_mv > bounds.low_bound_mv && if_mv <= bounds.high_bound_mv,
+                           $sformatf("IF %+.3f mV at code %0d, outside %+.3f to %+.3f mV",
+                                     if_mv, trim, bounds.low_bound_mv, bounds.high_bound_mv))
+            end
             if (expected_done) begin
                 time_ns = done_rise_ns - enable_rise_ns;
                 last_time_ns = time_ns;

@@ -10,12 +10,15 @@ module logic_tb;
     localparam real END_NS = 16000.0;
 
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'b1;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    // RST_N is low from time zero, with no edge, and the clock runs through it
-    initial #560 rst_n = 1'b1;
+    // RST_N falls at time zero, because a simulated flop resets only on its edge, and the clock runs through it
+    initial begin
+        #0 rst_n = 1'b0;
+        #560 rst_n = 1'b1;
+    end
 
     // precharge before every sampled decision, on two offsets and with a held enable
     logic precharge_enable [2];
@@ -24,14 +27,16 @@ module logic_tb;
 
     hamix_pair #(.CASE(PRECHARGE_CASE), .offset_switched_mv(3.7), .offset_static_mv(3.7),
                  .comparator_offset_mv(5.0)) precharge_first (
-        .clk(clk), .rst_n(rst_n), .cal_en(precharge_enable[0]), .lo_running(1'b1), .trim(precharge_trim[0]),
-        .swap(precharge_swap[0]), .compare_clock(precharge_compare_clock[0]), .cal_done(precharge_done[0]),
+        .clk(clk), .rst_n(rst_n), .cal_en(precharge_enable[0]), .ifa_en(1'b0), .lo_running(1'b1),
+        .trim(precharge_trim[0]), .swap(precharge_swap[0]),
+        .compare_clock(precharge_compare_clock[0]), .cal_done(precharge_done[0]),
         .cal_sat(precharge_sat[0]));
 
     hamix_pair #(.CASE(PRECHARGE_CASE), .offset_switched_mv(-21.3), .offset_static_mv(-21.3),
                  .comparator_offset_mv(-10.0)) precharge_second (
-        .clk(clk), .rst_n(rst_n), .cal_en(precharge_enable[1]), .lo_running(1'b1), .trim(precharge_trim[1]),
-        .swap(precharge_swap[1]), .compare_clock(precharge_compare_clock[1]), .cal_done(precharge_done[1]),
+        .clk(clk), .rst_n(rst_n), .cal_en(precharge_enable[1]), .ifa_en(1'b0), .lo_running(1'b1),
+        .trim(precharge_trim[1]), .swap(precharge_swap[1]),
+        .compare_clock(precharge_compare_clock[1]), .cal_done(precharge_done[1]),
         .cal_sat(precharge_sat[1]));
 
     initial begin
@@ -64,8 +69,9 @@ module logic_tb;
 
         hamix_pair #(.CASE(ENABLE_SHORT), .offset_switched_mv(-6.1 + 9.0 * index),
                      .offset_static_mv(-6.1 + 9.0 * index), .comparator_offset_mv(4.0)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(short_enable[index]), .lo_running(1'b1), .trim(short_trim[index]),
-            .swap(short_swap[index]), .compare_clock(short_compare_clock[index]), .cal_done(short_done[index]),
+            .clk(clk), .rst_n(rst_n), .cal_en(short_enable[index]), .ifa_en(1'b0), .lo_running(1'b1),
+            .trim(short_trim[index]), .swap(short_swap[index]),
+            .compare_clock(short_compare_clock[index]), .cal_done(short_done[index]),
             .cal_sat(short_sat[index]));
 
         initial begin
@@ -97,8 +103,9 @@ module logic_tb;
 
         hamix_pair #(.CASE(ENABLE_HELD), .offset_switched_mv(-30.2 + 8.3 * index),
                      .offset_static_mv(-30.2 + 8.3 * index), .comparator_offset_mv(7.0 - 2.0 * index)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(held_enable[index]), .lo_running(1'b1), .trim(held_trim[index]),
-            .swap(held_swap[index]), .compare_clock(held_compare_clock[index]), .cal_done(held_done[index]),
+            .clk(clk), .rst_n(rst_n), .cal_en(held_enable[index]), .ifa_en(1'b0), .lo_running(1'b1),
+            .trim(held_trim[index]), .swap(held_swap[index]),
+            .compare_clock(held_compare_clock[index]), .cal_done(held_done[index]),
             .cal_sat(held_sat[index]));
 
         initial begin
@@ -126,7 +133,7 @@ module logic_tb;
 
         hamix_pair #(.CASE(ENABLE_DROPPED), .offset_switched_mv(17.9 - 2.4 * index),
                      .offset_static_mv(17.9 - 2.4 * index), .comparator_offset_mv(-6.0)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(dropped_enable[index]), .lo_running(1'b1),
+            .clk(clk), .rst_n(rst_n), .cal_en(dropped_enable[index]), .ifa_en(1'b0), .lo_running(1'b1),
             .trim(dropped_trim[index]), .swap(dropped_swap[index]), .compare_clock(dropped_compare_clock[index]),
             .cal_done(dropped_done[index]), .cal_sat(dropped_sat[index]));
 
@@ -163,7 +170,7 @@ module logic_tb;
 
         hamix_pair #(.CASE(RESTART), .offset_switched_mv(11.3), .offset_static_mv(11.3),
                      .comparator_offset_mv(-7.0)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(restart_enable[index]), .lo_running(1'b1),
+            .clk(clk), .rst_n(rst_n), .cal_en(restart_enable[index]), .ifa_en(1'b0), .lo_running(1'b1),
             .trim(restart_trim[index]), .swap(restart_swap[index]), .compare_clock(restart_compare_clock[index]),
             .cal_done(restart_done[index]), .cal_sat(restart_sat[index]));
 
@@ -202,7 +209,7 @@ module logic_tb;
         hamix_pair #(.CASE(BACK_TO_BACK), .offset_switched_mv(index == 0 ? 0.9 : -13.6),
                      .offset_static_mv(index == 0 ? 0.9 : -13.6), .comparator_offset_mv(index == 0 ? 0.0 : 12.0),
                      .swap_residual_mv(index == 0 ? 0.0 : 0.14)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(repeat_enable[index]), .lo_running(1'b1),
+            .clk(clk), .rst_n(rst_n), .cal_en(repeat_enable[index]), .ifa_en(1'b0), .lo_running(1'b1),
             .trim(repeat_trim[index]), .swap(repeat_swap[index]), .compare_clock(repeat_compare_clock[index]),
             .cal_done(repeat_done[index]), .cal_sat(repeat_sat[index]));
 
@@ -241,7 +248,7 @@ module logic_tb;
 
         hamix_pair #(.CASE(SATURATION_CASE), .offset_switched_mv(MIXER_MV), .offset_static_mv(MIXER_MV),
                      .comparator_offset_mv(COMPARATOR_MV)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(saturating_enable[index]), .lo_running(1'b1),
+            .clk(clk), .rst_n(rst_n), .cal_en(saturating_enable[index]), .ifa_en(1'b0), .lo_running(1'b1),
             .trim(saturating_trim[index]), .swap(saturating_swap[index]),
             .compare_clock(saturating_compare_clock[index]), .cal_done(saturating_done[index]),
             .cal_sat(saturating_sat[index]));
@@ -276,7 +283,7 @@ module logic_tb;
 
         hamix_pair #(.CASE(LATE_LO), .offset_switched_mv(SIGN * 7.3), .offset_static_mv(-SIGN * 40.0),
                      .comparator_offset_mv(3.0)) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(late_enable[index]), .lo_running(late_lo_running[index]),
+            .clk(clk), .rst_n(rst_n), .cal_en(late_enable[index]), .ifa_en(1'b0), .lo_running(late_lo_running[index]),
             .trim(late_trim[index]), .swap(late_swap[index]), .compare_clock(late_compare_clock[index]),
             .cal_done(late_done[index]), .cal_sat(late_sat[index]));
 
@@ -294,11 +301,131 @@ module logic_tb;
         end
     end
 
+    // IFA_EN changes: after CAL_DONE in either direction, then a recalibration in the new mode; during a search,
+    // k periods after CAL_EN rose and 5 ns after an edge, so that the synchroniser first samples the change at
+    // edge k + 1; and a change and its return within one search. Two reference pairs calibrate in one mode only.
+    localparam int MODE_PAIRS = 11;
+    logic mode_enable [MODE_PAIRS], mode_select [MODE_PAIRS];
+    logic [5:0] mode_trim [MODE_PAIRS];
+    logic mode_swap [MODE_PAIRS], mode_compare_clock [MODE_PAIRS], mode_done [MODE_PAIRS], mode_sat [MODE_PAIRS];
+    bit   mode_finished [MODE_PAIRS];
+
+    localparam int REFERENCE_DEFAULT = 0;
+    localparam int REFERENCE_AMPLIFIER = 1;
+    localparam int AFTER_DONE = 2;
+    localparam int DURING = 4;
+    localparam int RETURNED = 10;
+
+    function automatic int change_periods(input int index);
+        case (index - DURING)
+            0: change_periods = 0;
+            1: change_periods = 1;
+            2: change_periods = 6;
+            3: change_periods = 13;
+            4: change_periods = 14;
+            default: change_periods = 15;
+        endcase
+    endfunction
+
+    for (index = 0; index < MODE_PAIRS; index = index + 1) begin : mode_change
+        localparam bit START_MODE = (index == REFERENCE_AMPLIFIER || index == AFTER_DONE + 1);
+        localparam int PERIODS = change_periods(index);
+
+        hamix_pair #(.CASE(MODE_CHANGE), .WITH_AMPLIFIER(1'b1), .offset_switched_mv(-9.7),
+                     .offset_static_mv(-9.7), .comparator_offset_mv(-4.0), .amplifier_offset_mv(2.6)) pair (
+            .clk(clk), .rst_n(rst_n), .cal_en(mode_enable[index]), .ifa_en(mode_select[index]),
+            .lo_running(1'b1), .trim(mode_trim[index]), .swap(mode_swap[index]),
+            .compare_clock(mode_compare_clock[index]), .cal_done(mode_done[index]), .cal_sat(mode_sat[index]));
+
+        initial begin
+            int fall_periods, held_code;
+            mode_finished[index] = 1'b0;
+            mode_select[index] = START_MODE;
+            mode_enable[index] = 1'b0;
+            #1130 mode_enable[index] = 1'b1;
+
+            if (index == AFTER_DONE || index == AFTER_DONE + 1) begin
+                // the change clears CAL_DONE and starts nothing, and the held code stays
+                #4000 mode_select[index] = !START_MODE;
+                held_code = mode_trim[index];
+                fall_periods = 0;
+                while (mode_done[index] === 1'b1 && fall_periods < 8) begin
+                    @(posedge clk);
+                    #1 fall_periods += 1;
+                end
+                expect_outcome(MODE_CHANGE, fall_periods == 3,
+                               $sformatf("pair %0d: CAL_DONE fell at edge %0d after IFA_EN", index, fall_periods));
+                #1900;
+                expect_outcome(MODE_CHANGE, mode_done[index] === 1'b0 && mode_trim[index] === held_code[5:0]
+                                            && pair.state.calibrations == 1
+                                            && pair.state.compare_clock_rises == 13,
+                               $sformatf("pair %0d: CAL_DONE %b, code %0d after %0d, %0d calibrations", index,
+                                         mode_done[index], mode_trim[index], held_code, pair.state.calibrations));
+
+                // recalibration in the new mode
+                @(negedge clk);
+                #10 mode_enable[index] = 1'b0;
+                repeat (2) @(negedge clk);
+                #10 mode_enable[index] = 1'b1;
+                @(posedge mode_done[index]);
+                #100;
+                expect_outcome(MODE_CHANGE, mode_trim[index] === mode_trim[START_MODE ? REFERENCE_DEFAULT
+                                                                                       : REFERENCE_AMPLIFIER]
+                                            && pair.state.calibrations == 2 && pair.state.done_rises == 2,
+                               $sformatf("pair %0d: code %0d after the recalibration, %0d in the new mode alone",
+                                         index, mode_trim[index],
+                                         mode_trim[START_MODE ? REFERENCE_DEFAULT : REFERENCE_AMPLIFIER]));
+            end else if (index >= DURING && index < RETURNED) begin
+                // the search runs to its end, and CAL_DONE is high at the end only if the change came with CAL_EN
+                #(PERIODS * PERIOD_NS) mode_select[index] = 1'b1;
+                #(5000.0 - PERIODS * PERIOD_NS);
+                expect_outcome(MODE_CHANGE, pair.state.calibrations == 1
+                                            && pair.state.done_rises == (PERIODS == 0 || PERIODS >= 14 ? 1 : 0)
+                                            && mode_done[index] === (PERIODS == 0),
+                               $sformatf("change after %0d periods: %0d calibrations, %0d CAL_DONE rises, CAL_DONE %b",
+                                         PERIODS, pair.state.calibrations, pair.state.done_rises, mode_done[index]));
+                if (PERIODS == 0)
+                    expect_outcome(MODE_CHANGE, mode_trim[index] === mode_trim[REFERENCE_AMPLIFIER],
+                                   $sformatf("change with CAL_EN: code %0d, %0d in the new mode alone",
+                                             mode_trim[index], mode_trim[REFERENCE_AMPLIFIER]));
+
+                // recalibration in the new mode
+                if (PERIODS == 6) begin
+                    @(negedge clk);
+                    #10 mode_enable[index] = 1'b0;
+                    repeat (2) @(negedge clk);
+                    #10 mode_enable[index] = 1'b1;
+                    @(posedge mode_done[index]);
+                    #100;
+                    expect_outcome(MODE_CHANGE, mode_trim[index] === mode_trim[REFERENCE_AMPLIFIER]
+                                                && pair.state.calibrations == 2 && pair.state.done_rises == 1,
+                                   $sformatf("recalibration: code %0d, %0d in the new mode alone",
+                                             mode_trim[index], mode_trim[REFERENCE_AMPLIFIER]));
+                end
+            end else if (index == RETURNED) begin
+                #(5 * PERIOD_NS) mode_select[index] = 1'b1;
+                #(3 * PERIOD_NS) mode_select[index] = 1'b0;
+                #(5000.0 - 8 * PERIOD_NS);
+                expect_outcome(MODE_CHANGE, pair.state.calibrations == 1 && pair.state.done_rises == 0,
+                               $sformatf("change and return: %0d calibrations, %0d CAL_DONE rises",
+                                         pair.state.calibrations, pair.state.done_rises));
+            end else begin
+                #5000;
+                expect_outcome(MODE_CHANGE, pair.state.calibrations == 1 && mode_done[index] === 1'b1,
+                               $sformatf("reference %0d: %0d calibrations", index, pair.state.calibrations));
+            end
+            mode_finished[index] = 1'b1;
+        end
+    end
+
     initial begin
         #(END_NS);
         expect_outcome(BACK_TO_BACK, repeat_finished[0] && repeat_finished[1],
                        "a pair did not reach the end of its sequence");
-        for (int case_index = PRECHARGE_CASE; case_index <= LATE_LO; case_index++) report(case_index, "");
+        for (int pair_index = 0; pair_index < MODE_PAIRS; pair_index++)
+            expect_outcome(MODE_CHANGE, mode_finished[pair_index],
+                           $sformatf("mode pair %0d did not reach the end of its sequence", pair_index));
+        for (int case_index = PRECHARGE_CASE; case_index <= MODE_CHANGE; case_index++) report(case_index, "");
         $display("end of run");
         $finish;
     end

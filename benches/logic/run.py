@@ -7,16 +7,21 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import records  # noqa: E402
+
 COMMON = ["benches/logic/logic_bench.sv", "rtl/hamix_cal.sv", "model/hamix_model.sv", "benches/logic/hamix_pair.sv"]
 SCENARIO_CASES = ["precharge", "enable_short", "enable_held", "enable_dropped", "restart", "back_to_back",
-                  "saturation", "late_lo"]
+                  "saturation", "late_lo", "mode_change"]
+SCENARIO_CORNER = "tt"
 SWEEP_PARTS = [f"{comparator}.{half}" for comparator in range(14) for half in range(2)]
 RESET_WINDOWS = ["power_up_clock_low_static", "power_up_clock_high_static", "power_up_clock_low_running",
-                 "power_up_clock_high_running", "reset_in_pass_a", "reset_in_pass_b"]
+                 "power_up_clock_high_running", "released_clock_low_static", "released_clock_high_static",
+                 "reset_in_pass_a", "reset_in_pass_b"]
 MISS_LINES_SHOWN = 6
 
-CASE_LINE = re.compile(r"case (?P<name>\w+)(?: part=(?P<part>[\d.]+))? result=(?P<result>pass|fail)"
-                       r"(?P<fields>(?: \w+=-?[\d.]+)*)")
+CASE_LINE = re.compile(r"case (?P<name>\w+) corner=(?P<corner>\w+)(?: part=(?P<part>[\d.]+))?"
+                       r" result=(?P<result>pass|fail)(?P<fields>(?: \w+=-?[\d.]+)*)")
 RESET_LINE = re.compile(r"reset (?P<name>\w+) unknown=(?P<unknown>\d+) samples=(?P<samples>\d+)"
                         r" outputs=(?P<outputs>[01]{10})")
 SAMPLE_LINE = re.compile(r"sample (?P<number>\d+)(?P<fields>(?: \w+=-?[\d.]+)+)")
@@ -37,11 +42,13 @@ class Run:
     cases: list = field(default_factory=list)
     windows: list = field(default_factory=list)
     includes: list = field(default_factory=list)
+    defines: dict = field(default_factory=dict)
 
 
 @dataclass
 class Case:
     name: str
+    corner: str
     part: str
     result: str
     fields: dict
@@ -62,15 +69,24 @@ class Log:
     samples: list = field(default_factory=list)
 
 
-def planned_runs():
+def planned_runs(model=None, comparator=None):
+    """Every testbench run: the scenarios and the stopped clock at tt, the sweep at each corner with that corner's
+    model parameters and worst swap residual, and the reset test, which needs no model."""
+    model = records.read_model() if model is None else model
+    comparator = records.read_comparator() if comparator is None else comparator
+    scenario = records.bench_defines(model[SCENARIO_CORNER], SCENARIO_CORNER)
     runs = [Run("scenarios", "logic_tb", COMMON + ["benches/logic/logic_tb.sv"],
-                cases=[(name, None) for name in SCENARIO_CASES]),
+                cases=[(name, SCENARIO_CORNER, None) for name in SCENARIO_CASES], defines=scenario),
             Run("clock_stopped", "stop_tb", COMMON + ["benches/logic/stop_tb.sv"],
-                cases=[("clock_stopped", None)])]
-    for part in SWEEP_PARTS:
-        comparator, half = part.split(".")
-        runs.append(Run(f"sweep_{comparator}_{half}", "sweep_tb", COMMON + ["benches/logic/sweep_tb.sv"],
-                        parameters={"COMPARATOR": comparator, "HALF": half}, cases=[("sweep", part)]))
+                cases=[("clock_stopped", SCENARIO_CORNER, None)], defines=scenario)]
+    for corner in records.CORNERS:
+        defines = records.bench_defines(model[corner], corner)
+        residual = records.worst_residual(comparator[corner])
+        for part in SWEEP_PARTS:
+            number, half = part.split(".")
+            runs.append(Run(f"sweep_{corner}_{number}_{half}", "sweep_tb", COMMON + ["benches/logic/sweep_tb.sv"],
+                            parameters={"COMPARATOR": number, "HALF": half, "RESIDUAL_MV": f"{residual:.6g}"},
+                            cases=[("sweep", corner, part)], defines=defines))
     runs.append(Run("reset", "reset_tb", ["benches/logic/reset_tb.sv", "rtl/hamix_cal.sv"], windows=RESET_WINDOWS))
     return runs
 
@@ -110,7 +126,8 @@ def parse_log(text):
                 raise LogError(f"a case with no checks: {line!r}")
             if (match.group("result") == "pass") != (fields["failures"] == 0):
                 raise LogError(f"result and failures disagree: {line!r}")
-            cases.append(Case(match.group("name"), match.group("part"), match.group("result"), fields))
+            cases.append(Case(match.group("name"), match.group("corner"), match.group("part"), match.group("result"),
+                              fields))
         elif line.startswith("reset "):
             match = RESET_LINE.fullmatch(line)
             if not match:
@@ -138,7 +155,7 @@ def parse_log(text):
 
 
 def check_expected(run, log):
-    found = [(case.name, case.part) for case in log.cases]
+    found = [(case.name, case.corner, case.part) for case in log.cases]
     if sorted(found, key=str) != sorted(run.cases, key=str):
         raise LogError(f"{run.name}: cases {found}, expected {run.cases}")
     names = [window.name for window in log.windows]
@@ -151,6 +168,7 @@ def execute(run, root, work):
     image = work / f"{run.name}.vvp"
     command = ["iverilog", "-g2012", "-s", run.top, "-o", str(image)]
     command += [f"-P{run.top}.{key}={value}" for key, value in run.parameters.items()]
+    command += [f"-D{key}={value}" for key, value in run.defines.items()]
     command += [f"-I{directory}" for directory in run.includes]
     command += [str(root / source) for source in run.sources]
     compiled = subprocess.run(command, capture_output=True, text=True)
@@ -192,7 +210,7 @@ def merge(cases):
     return merged
 
 
-def describe(name, merged):
+def describe(name, corner, merged):
     words = [f"{merged['result']}, {merged['checks']} checks"]
     if merged["parts"] > 1:
         words[0] += f" in {merged['parts']} parts"
@@ -206,7 +224,7 @@ def describe(name, merged):
         words.append(f"CAL_EN to CAL_DONE {merged['time_low_ns']:.1f} to {merged['time_high_ns']:.1f} ns")
     if merged["failed"]:
         words.append("failed " + ", ".join(f"{kind} {count}" for kind, count in sorted(merged["failed"].items())))
-    return f"case {name}: " + ", ".join(words)
+    return f"case {name} at {corner}: " + ", ".join(words)
 
 
 def summarize(logs):
@@ -214,15 +232,15 @@ def summarize(logs):
     by_name = {}
     for log in logs:
         for case in log.cases:
-            by_name.setdefault(case.name, []).append(case)
+            by_name.setdefault((case.name, case.corner), []).append(case)
     lines, missed = [], []
     failures = 0
-    for name, cases in by_name.items():
+    for (name, corner), cases in by_name.items():
         merged = merge(cases)
         failures += merged["failures"]
-        lines.append(describe(name, merged))
+        lines.append(describe(name, corner, merged))
         if merged["result"] != "pass":
-            missed.append(f"{name} ({merged['failures']} failed checks)")
+            missed.append(f"{name} at {corner} ({merged['failures']} failed checks)")
     unknown = 0
     for log in logs:
         for window in log.windows:
@@ -246,7 +264,7 @@ def main():
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()[0]
     try:
         logs = [execute(run, root, work) for run in planned_runs()]
-    except LogError as error:
+    except (LogError, records.RecordError) as error:
         print(f"logic bench did not complete: {error}", file=sys.stderr)
         return 1
     lines, failures, unknown = summarize(logs)

@@ -11,7 +11,7 @@ module stop_tb;
     localparam real STOP_NS = 100000.0;
 
     logic base_clock = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'b1;
     logic running [2];
     logic clk [2];
     logic cal_en [2];
@@ -21,8 +21,11 @@ module stop_tb;
 
     always #(PERIOD_NS / 2.0) base_clock = ~base_clock;
 
-    // RST_N is low from time zero, with no edge, and the clock runs through it
-    initial #560 rst_n = 1'b1;
+    // RST_N falls at time zero, because a simulated flop resets only on its edge, and the clock runs through it
+    initial begin
+        #0 rst_n = 1'b0;
+        #560 rst_n = 1'b1;
+    end
 
     // each gate switches while the clock is at the level it holds, so it cuts no pulse short
     assign clk[0] = running[0] ? base_clock : 1'b1;
@@ -32,8 +35,8 @@ module stop_tb;
     for (index = 0; index < 2; index = index + 1) begin : stopped
         hamix_pair #(.CASE(CLOCK_STOPPED), .offset_switched_mv(index == 0 ? 9.4 : -26.8),
                      .offset_static_mv(index == 0 ? 9.4 : -26.8), .comparator_offset_mv(index == 0 ? -5.0 : 8.0)) pair (
-            .clk(clk[index]), .rst_n(rst_n), .cal_en(cal_en[index]), .lo_running(1'b1), .trim(trim[index]),
-            .swap(swap[index]), .compare_clock(compare_clock[index]), .cal_done(cal_done[index]),
+            .clk(clk[index]), .rst_n(rst_n), .cal_en(cal_en[index]), .ifa_en(1'b0), .lo_running(1'b1),
+            .trim(trim[index]), .swap(swap[index]), .compare_clock(compare_clock[index]), .cal_done(cal_done[index]),
             .cal_sat(cal_sat[index]));
 
         initial begin

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
 // Mixer offsets from -48 mV to +48 mV in 0.25 mV steps against one comparator. COMPARATOR 0 to 6 give
-// offsets of 0, +5, -5, +10, -10, +15 and -15 mV, and 7 to 13 the same with a swap residual of 0.14 mV, the
-// worst of the comparator's mismatch runs, positive at even offset steps and negative at odd ones. Icarus
-// elaborates thousands of model instances slowly, so run.py compiles each comparator in two halves.
+// offsets of 0, +5, -5, +10, -10, +15 and -15 mV, and 7 to 13 the same with a swap residual of RESIDUAL_MV,
+// the worst of the comparator's mismatch runs at the corner, positive at even offset steps and negative at odd
+// ones. Icarus elaborates thousands of model instances slowly, so run.py compiles each comparator in two halves.
 module sweep_tb #(
-    parameter int COMPARATOR = 0,
-    parameter int HALF = 0
+    parameter int  COMPARATOR = 0,
+    parameter int  HALF = 0,
+    parameter real RESIDUAL_MV = 0.0
 );
 
     import logic_bench::*;
@@ -30,16 +31,19 @@ module sweep_tb #(
 
     function automatic real swap_residual_mv(input int index, input int step);
         if (index < 7) swap_residual_mv = 0.0;
-        else swap_residual_mv = (step % 2 == 0) ? 0.14 : -0.14;
+        else swap_residual_mv = (step % 2 == 0) ? RESIDUAL_MV : -RESIDUAL_MV;
     endfunction
 
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n = 1'b1;
 
     always #125 clk = ~clk;
 
-    // RST_N is low from time zero, with no edge, and the clock runs through it
-    initial #310 rst_n = 1'b1;
+    // RST_N falls at time zero, because a simulated flop resets only on its edge, and the clock runs through it
+    initial begin
+        #0 rst_n = 1'b0;
+        #310 rst_n = 1'b1;
+    end
 
     genvar index;
     for (index = 0; index < OFFSETS; index = index + 1) begin : offset
@@ -58,7 +62,7 @@ module sweep_tb #(
             .comparator_offset_mv(comparator_offset_mv(COMPARATOR)),
             .swap_residual_mv(swap_residual_mv(COMPARATOR, STEP))
         ) pair (
-            .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .lo_running(1'b1),
+            .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .ifa_en(1'b0), .lo_running(1'b1),
             .trim(trim), .swap(swap), .compare_clock(compare_clock), .cal_done(cal_done), .cal_sat(cal_sat)
         );
 
