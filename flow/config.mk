@@ -20,6 +20,10 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Leakage rises with temperature, so the power is also reported with ff at 100 C and 1.95 V, the hottest file in
+# the kit and 15 C above the range's 85 C. The flow itself does not use it.
+export HOT_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
 # floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55

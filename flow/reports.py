@@ -4,12 +4,19 @@ import re
 import sys
 
 CORNERS = ("slow", "fast")
+POWER_CORNERS = ("slow", "fast", "hot")
+RESULTS = os.path.join("results", "sky130hd", "hamix_cal", "base")
+GATE_CELL = "sky130_fd_sc_hd__dlclkp"
 
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+)\.\s*$", re.MULTILINE)
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$", re.MULTILINE)
 DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.\s*$", re.MULTILINE)
 POWER_TOTAL = re.compile(r"^Total((?:\s+\S+){4})\s+100\.0%\s*$", re.MULTILINE)
+RULE_COUNT = re.compile(r"^max (slew|capacitance|fanout) violation count (\S+)\s*$", re.MULTILINE)
+ANTENNA_COUNT = re.compile(r"^\[INFO ANT-000([12])\] Found (\S+) (net|pin) violations\.\s*$", re.MULTILINE)
+GATE_LINE = re.compile(r"^compare_clock gate (\S+) (\S+)\s*$", re.MULTILINE)
+NETLIST_CELL = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+\S+\s*\(", re.MULTILINE)
 
 
 class ReportError(ValueError):
@@ -26,6 +33,12 @@ def number(text, what):
     return value
 
 
+def count(text, what):
+    if not text.isdigit():
+        raise ReportError(f"{what}: '{text}' is not a whole number")
+    return int(text)
+
+
 def worst_slack(text, kind):
     values = [value for found, value in WORST_SLACK.findall(text) if found == kind]
     if len(values) != 1:
@@ -39,6 +52,58 @@ def worst_of(slacks):
     return min(slacks.values())
 
 
+def setup_findings(text):
+    """Every line that check_setup printed between the session's markers."""
+    begin = [match.end() for match in re.finditer(r"^check_setup begin\s*$", text, re.MULTILINE)]
+    end = [match.start() for match in re.finditer(r"^check_setup end\s*$", text, re.MULTILINE)]
+    if len(begin) != 1 or len(end) != 1 or end[0] < begin[0]:
+        raise ReportError("expected one check_setup section")
+    return [line.strip() for line in text[begin[0]:end[0]].splitlines() if line.strip()]
+
+
+def rule_violations(text):
+    """Slew, capacitance and fanout violator counts, each printed once."""
+    found = {}
+    for rule, value in RULE_COUNT.findall(text):
+        if rule in found:
+            raise ReportError(f"max {rule} violation count printed twice")
+        found[rule] = count(value, f"max {rule} violation count")
+    missing = [rule for rule in ("slew", "capacitance", "fanout") if rule not in found]
+    if missing:
+        raise ReportError(f"no max {', '.join(missing)} violation count")
+    return found
+
+
+def antenna_violations(text):
+    """Net and pin violations of the antenna check, each printed once."""
+    found = {}
+    for code, value, kind in ANTENNA_COUNT.findall(text):
+        if (code == "2") != (kind == "net") or kind in found:
+            raise ReportError(f"unexpected antenna count line for {kind} violations")
+        found[kind] = count(value, f"antenna {kind} violations")
+    if set(found) != {"net", "pin"}:
+        raise ReportError("the antenna check printed no net and pin counts")
+    return found
+
+
+def gate_cell(text):
+    found = GATE_LINE.findall(text)
+    if len(found) != 1:
+        raise ReportError(f"expected one compare_clock gate line, found {len(found)}")
+    cell = found[0][1]
+    if not cell.startswith(GATE_CELL + "_"):
+        raise ReportError(f"compare_clock leaves {cell}, not the latch clock gate {GATE_CELL}")
+    return cell
+
+
+def netlist_gates(text):
+    """Instances of the latch clock gate in the final netlist."""
+    cells = NETLIST_CELL.findall(text)
+    if not cells:
+        raise ReportError("the netlist holds no standard cells")
+    return sum(cell.startswith(GATE_CELL + "_") for cell in cells)
+
+
 def route_violations(text):
     done = list(ROUTE_DONE.finditer(text))
     if not done:
@@ -46,10 +111,7 @@ def route_violations(text):
     counts = [match for match in ROUTE_COUNT.finditer(text) if match.start() < done[-1].start()]
     if not counts:
         raise ReportError("no violation count before the end of detailed routing")
-    count = counts[-1].group(1)
-    if not count.isdigit():
-        raise ReportError(f"violation count '{count}' is not a whole number")
-    return int(count)
+    return count(counts[-1].group(1), "violation count")
 
 
 def design_area(text):
@@ -59,7 +121,8 @@ def design_area(text):
     return number(found[0][0], "design area")
 
 
-def total_power(text, heading):
+def power_parts(text, heading):
+    """Internal, switching, leakage and total power of the design under one heading."""
     start = text.find(f"\n{heading}\n")
     if start < 0:
         raise ReportError(f"no section '{heading}'")
@@ -71,9 +134,15 @@ def total_power(text, heading):
     if len(found) != 1:
         raise ReportError(f"expected one power total under '{heading}', found {len(found)}")
     internal, switching, leakage, total = (number(value, "power") for value in found[0].split())
+    if min(internal, switching, leakage, total) < 0:
+        raise ReportError(f"negative power under '{heading}'")
     if abs(internal + switching + leakage - total) > 0.01 * total + 1e-12:
         raise ReportError(f"power total {total} is not the sum of its parts under '{heading}'")
-    return total
+    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
+
+
+def total_power(text, heading):
+    return power_parts(text, heading)["total"]
 
 
 def read(path):
@@ -83,10 +152,33 @@ def read(path):
         return handle.read()
 
 
+def findings(timing):
+    """Every check_setup line, design rule violator and antenna violation of the timing sessions, in words."""
+    found = []
+    for corner, text in timing.items():
+        found += [f"{corner}: check_setup: {line}" for line in setup_findings(text)]
+        found += [f"{corner}: {value} max {rule} violators" for rule, value in rule_violations(text).items() if value]
+        found += [f"{corner}: {value} antenna {kind} violations" for kind, value in antenna_violations(text).items()
+                  if value]
+    return found
+
+
 def figures(work):
     timing = {corner: read(os.path.join(work, f"timing_{corner}.log")) for corner in CORNERS}
     power = read(os.path.join(work, "power.log"))
+    corner_power = {corner: read(os.path.join(work, f"power_{corner}.log")) for corner in POWER_CORNERS}
     route = read(os.path.join(work, "logs", "sky130hd", "hamix_cal", "base", "5_2_route.log"))
+    netlist = read(os.path.join(work, RESULTS, "6_final.v"))
+
+    found = findings(timing)
+    if found:
+        raise ReportError("the timing sessions found " + "; ".join(found))
+    for corner, text in timing.items():
+        gate_cell(text)
+    gates = netlist_gates(netlist)
+    if gates != 1:
+        raise ReportError(f"the final netlist holds {gates} latch clock gates, not 1")
+
     setup = {corner: worst_slack(text, "max") for corner, text in timing.items()}
     hold = {corner: worst_slack(text, "min") for corner, text in timing.items()}
     result = {}
@@ -98,7 +190,13 @@ def figures(work):
     result["route_violations"] = route_violations(route)
     result["cell_area_um2"] = design_area(power)
     result["power_uw"] = total_power(power, "power during calibration") * 1e6
-    result["power_calibrated_uw"] = total_power(power, "power when calibrated") * 1e6
+    calibrated = power_parts(power, "power when calibrated")
+    result["power_calibrated_uw"] = calibrated["total"] * 1e6
+    result["leakage_nw"] = calibrated["leakage"] * 1e9
+    for corner, text in corner_power.items():
+        calibrated = power_parts(text, "power when calibrated")
+        result[f"power_calibrated_{corner}_uw"] = calibrated["total"] * 1e6
+        result[f"leakage_{corner}_nw"] = calibrated["leakage"] * 1e9
     return result
 
 

@@ -49,5 +49,8 @@ orfs > "$work/flow.log" 2>&1 || {
 session timing "$(liberty SLOW_LIB_FILES)" timing_slow
 session timing "$(liberty FAST_LIB_FILES)" timing_fast
 session power "$(liberty LIB_FILES)" power
+session power "$(liberty SLOW_LIB_FILES)" power_slow
+session power "$(liberty FAST_LIB_FILES)" power_fast
+session power "$(liberty HOT_LIB_FILES)" power_hot
 
 python3 "$root/flow/reports.py" "$work"

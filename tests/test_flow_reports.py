@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "flow"))
 import reports  # noqa: E402
 
-# Excerpts of flow/run.sh logs; the negative, garbled, twice, left and unfinished cases are edited copies.
+# Excerpts of flow/run.sh logs and of the final netlist; the negative, garbled, twice, left, unfinished, finding,
+# violator, missing-section and and-gate cases are edited copies.
 CASES = os.path.join(os.path.dirname(__file__), "cases", "flow")
 
 
@@ -16,22 +17,30 @@ def case(name):
         return handle.read()
 
 
-def work_folder(tmp_path, slow="timing_slow.log", fast="timing_fast.log", power="power.log", route="route.log"):
+def work_folder(tmp_path, slow="timing_slow.log", fast="timing_fast.log", power="power.log", route="route.log",
+                netlist="netlist.v"):
     tmp_path.mkdir(parents=True, exist_ok=True)
     shutil.copy(os.path.join(CASES, slow), tmp_path / "timing_slow.log")
     shutil.copy(os.path.join(CASES, fast), tmp_path / "timing_fast.log")
     shutil.copy(os.path.join(CASES, power), tmp_path / "power.log")
+    for corner in reports.POWER_CORNERS:
+        shutil.copy(os.path.join(CASES, f"power_{corner}.log"), tmp_path / f"power_{corner}.log")
     logs = tmp_path / "logs" / "sky130hd" / "hamix_cal" / "base"
     logs.mkdir(parents=True)
     shutil.copy(os.path.join(CASES, route), logs / "5_2_route.log")
+    results = tmp_path / reports.RESULTS
+    results.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, netlist), results / "6_final.v")
     return str(tmp_path)
 
 
+# slack
+
 def test_worst_slack_of_each_corner():
-    assert reports.worst_slack(case("timing_slow.log"), "max") == pytest.approx(1.925)
-    assert reports.worst_slack(case("timing_slow.log"), "min") == pytest.approx(0.615)
-    assert reports.worst_slack(case("timing_fast.log"), "max") == pytest.approx(3.925)
-    assert reports.worst_slack(case("timing_fast.log"), "min") == pytest.approx(0.115)
+    assert reports.worst_slack(case("timing_slow.log"), "max") == pytest.approx(1.865)
+    assert reports.worst_slack(case("timing_slow.log"), "min") == pytest.approx(0.644)
+    assert reports.worst_slack(case("timing_fast.log"), "max") == pytest.approx(3.904)
+    assert reports.worst_slack(case("timing_fast.log"), "min") == pytest.approx(0.126)
 
 
 def test_negative_slack_keeps_its_sign():
@@ -41,42 +50,22 @@ def test_negative_slack_keeps_its_sign():
 
 
 def test_worst_of_two_corners_in_both_orders():
-    assert reports.worst_of({"slow": 1.925, "fast": 3.925}) == pytest.approx(1.925)
-    assert reports.worst_of({"slow": 3.925, "fast": 1.925}) == pytest.approx(1.925)
+    assert reports.worst_of({"slow": 1.865, "fast": 3.904}) == pytest.approx(1.865)
+    assert reports.worst_of({"slow": 3.904, "fast": 1.865}) == pytest.approx(1.865)
     assert reports.worst_of({"slow": 0.2, "fast": -0.3}) == pytest.approx(-0.3)
 
 
 def test_figures_take_the_worse_corner_in_both_orders(tmp_path):
     straight = reports.figures(work_folder(tmp_path / "straight"))
-    assert straight["setup_slack_ns"] == pytest.approx(1.925)
-    assert straight["hold_slack_ns"] == pytest.approx(0.115)
+    assert straight["setup_slack_ns"] == pytest.approx(1.865)
+    assert straight["hold_slack_ns"] == pytest.approx(0.126)
     swapped = reports.figures(work_folder(tmp_path / "swapped", slow="timing_fast.log", fast="timing_slow.log"))
-    assert swapped["setup_slack_ns"] == pytest.approx(1.925)
-    assert swapped["hold_slack_ns"] == pytest.approx(0.115)
-    assert swapped["setup_slack_fast_ns"] == pytest.approx(1.925)
+    assert swapped["setup_slack_ns"] == pytest.approx(1.865)
+    assert swapped["hold_slack_ns"] == pytest.approx(0.126)
+    assert swapped["setup_slack_fast_ns"] == pytest.approx(1.865)
     negative = reports.figures(work_folder(tmp_path / "negative", fast="timing_negative.log"))
     assert negative["setup_slack_ns"] == pytest.approx(-0.412)
     assert negative["hold_slack_ns"] == pytest.approx(-0.037)
-
-
-def test_route_violations_are_the_final_count():
-    assert reports.route_violations(case("route.log")) == 0
-    assert reports.route_violations(case("route_left.log")) == 3
-
-
-def test_area_and_power():
-    text = case("power.log")
-    assert reports.design_area(text) == pytest.approx(1644)
-    assert reports.total_power(text, "power during calibration") == pytest.approx(21.800e-6, rel=1e-3)
-    assert reports.total_power(text, "power when calibrated") == pytest.approx(7.6526e-6, rel=1e-3)
-
-
-def test_figures_in_microwatts(tmp_path):
-    result = reports.figures(work_folder(tmp_path))
-    assert result["power_uw"] == pytest.approx(21.8, rel=1e-3)
-    assert result["power_calibrated_uw"] == pytest.approx(7.6526, rel=1e-3)
-    assert result["cell_area_um2"] == pytest.approx(1644)
-    assert result["route_violations"] == 0
 
 
 @pytest.mark.parametrize(
@@ -88,9 +77,101 @@ def test_garbled_or_missing_slack_fails(name, kind):
         reports.worst_slack(case(name), kind)
 
 
+# routing
+
+def test_route_violations_are_the_final_count():
+    assert reports.route_violations(case("route.log")) == 0
+    assert reports.route_violations(case("route_left.log")) == 3
+
+
 def test_unfinished_route_fails():
     with pytest.raises(reports.ReportError):
         reports.route_violations(case("route_unfinished.log"))
+
+
+# check_setup, design rules and antennas
+
+def test_clean_timing_session_has_no_findings():
+    text = case("timing_slow.log")
+    assert reports.setup_findings(text) == []
+    assert reports.rule_violations(text) == {"slew": 0, "capacitance": 0, "fanout": 0}
+    assert reports.antenna_violations(text) == {"net": 0, "pin": 0}
+    assert reports.findings({"slow": text, "fast": case("timing_fast.log")}) == []
+
+
+def test_check_setup_lines_are_findings():
+    assert reports.setup_findings(case("timing_setup_finding.log")) == [
+        "Warning: There is 1 unconstrained endpoint.", "ifa_en"]
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("timing_setup_finding.log", "check_setup: Warning: There is 1 unconstrained endpoint."),
+    ("timing_slew.log", "2 max slew violators"),
+    ("timing_fanout.log", "1 max fanout violators"),
+    ("timing_antenna.log", "1 antenna net violations"),
+])
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_each_finding_fails_the_flow_at_either_corner(tmp_path, capsys, name, expected, corner):
+    folder = work_folder(tmp_path, **{corner: name})
+    with pytest.raises(reports.ReportError, match=expected):
+        reports.figures(folder)
+    assert reports.main([folder]) == 1
+    assert "setup_slack_ns" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["timing_no_setup_section.log", "timing_no_capacitance.log",
+                                  "timing_no_antenna.log"])
+def test_a_missing_check_fails(tmp_path, name):
+    with pytest.raises(reports.ReportError):
+        reports.figures(work_folder(tmp_path, slow=name))
+
+
+# clock gate
+
+def test_compare_clock_leaves_the_latch_clock_gate():
+    assert reports.gate_cell(case("timing_slow.log")) == "sky130_fd_sc_hd__dlclkp_1"
+    assert reports.netlist_gates(case("netlist.v")) == 1
+
+
+def test_a_plain_gate_fails(tmp_path):
+    with pytest.raises(reports.ReportError):
+        reports.gate_cell(case("timing_and_gate.log"))
+    assert reports.netlist_gates(case("netlist_and_gate.v")) == 0
+    with pytest.raises(reports.ReportError):
+        reports.figures(work_folder(tmp_path / "timing", fast="timing_and_gate.log"))
+    with pytest.raises(reports.ReportError):
+        reports.figures(work_folder(tmp_path / "netlist", netlist="netlist_and_gate.v"))
+
+
+def test_an_empty_netlist_fails():
+    with pytest.raises(reports.ReportError):
+        reports.netlist_gates("module hamix_cal ();\nendmodule\n")
+
+
+# area and power
+
+def test_area_and_power():
+    text = case("power.log")
+    assert reports.design_area(text) == pytest.approx(1784)
+    assert reports.total_power(text, "power during calibration") == pytest.approx(22.520e-6, rel=1e-3)
+    calibrated = reports.power_parts(text, "power when calibrated")
+    assert calibrated["total"] == pytest.approx(8.4180e-6, rel=1e-3)
+    assert calibrated["leakage"] == pytest.approx(7.9900e-10, rel=1e-3)
+
+
+def test_figures_in_microwatts_and_nanowatts(tmp_path):
+    result = reports.figures(work_folder(tmp_path))
+    assert result["power_uw"] == pytest.approx(22.52, rel=1e-3)
+    assert result["power_calibrated_uw"] == pytest.approx(8.418, rel=1e-3)
+    assert result["leakage_nw"] == pytest.approx(0.799, rel=1e-3)
+    assert result["power_calibrated_slow_uw"] == pytest.approx(6.4032, rel=1e-3)
+    assert result["leakage_slow_nw"] == pytest.approx(0.1452, rel=1e-3)
+    assert result["power_calibrated_fast_uw"] == pytest.approx(9.8076, rel=1e-3)
+    assert result["leakage_fast_nw"] == pytest.approx(1.4401, rel=1e-3)
+    assert result["power_calibrated_hot_uw"] == pytest.approx(12.583, rel=1e-3)
+    assert result["leakage_hot_nw"] == pytest.approx(2200.0, rel=1e-3)
+    assert result["cell_area_um2"] == pytest.approx(1784)
+    assert result["route_violations"] == 0
 
 
 @pytest.mark.parametrize("name", ["power_no_total.log", "power_garbled.log"])
@@ -104,6 +185,15 @@ def test_missing_power_section_fails():
         reports.total_power(case("power_no_calibrated.log"), "power when calibrated")
 
 
+def test_missing_corner_power_fails(tmp_path, capsys):
+    folder = work_folder(tmp_path)
+    os.remove(os.path.join(folder, "power_hot.log"))
+    assert reports.main([folder]) == 1
+    assert "missing report" in capsys.readouterr().err
+
+
+# the script
+
 def test_missing_report_fails(tmp_path, capsys):
     folder = work_folder(tmp_path)
     os.remove(os.path.join(folder, "timing_fast.log"))
@@ -114,6 +204,7 @@ def test_missing_report_fails(tmp_path, capsys):
 def test_main_prints_figures(tmp_path, capsys):
     assert reports.main([work_folder(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "setup_slack_ns = 1.925" in lines
-    assert "hold_slack_ns = 0.115" in lines
+    assert "setup_slack_ns = 1.865" in lines
+    assert "hold_slack_ns = 0.126" in lines
     assert "route_violations = 0" in lines
+    assert "leakage_hot_nw = 2200" in lines
