@@ -1,0 +1,212 @@
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model  # noqa: E402
+import tone  # noqa: E402
+
+CORE = os.path.join(os.path.dirname(__file__), "cases", "model", "core.spice")
+
+# the answers that the synthetic block runs below are built from
+OFFSET_STATIC_MV = 0.7
+OFFSET_SWITCHED_MV = 0.6
+STATIC_LOAD_KOHM = 35.0
+LOAD_KOHM = 38.0
+IF_CAPACITANCE_FF = 600.0
+DEGENERATION_KOHM = 3.0
+WEIGHTS_MV = [1.5 * 2 ** bit for bit in range(6)]
+PAIR = {"id": 7.5e-6, "gm": 160e-6, "gmbs": 30e-6}
+QUAD = {"id": 3.75e-6, "gm": 75e-6, "gmbs": 10e-6}
+QUAD_CONDUCTANCE = 350e-6
+QUAD_CAPACITANCE = 70e-15
+RF_TRANSCONDUCTANCE = 215e-6
+THRESHOLD_LOW_MV = 2.5
+THRESHOLD_HIGH_MV = -2.1
+DECISION_NS = 6.2
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = numpy.stack([columns[name] for name in names], axis=1)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def sine(time, amplitude, frequency, phase=0.0):
+    return amplitude * numpy.sin(2 * math.pi * frequency * time + phase)
+
+
+def ramp_step(time, final, start, rise, tau):
+    """A single pole's response to a step that rises linearly over rise from start."""
+    elapsed = numpy.clip(time - start, 0.0, None)
+    during = final / rise * (elapsed - tau * (1 - numpy.exp(-elapsed / tau)))
+    after = final * (1 - tau / rise * (numpy.exp(-(elapsed - rise) / tau) - numpy.exp(-elapsed / tau)))
+    return numpy.where(elapsed <= rise, during, after)
+
+
+def blocks_log(garble=None):
+    lines = []
+    pair = model.pair_devices(model.instances(model.subcircuit(open(CORE).read(), "hamix_core")[1]))
+    quad = model.quad_devices(model.instances(model.subcircuit(open(CORE).read(), "hamix_core")[1]))
+    for fingers, kind, values in ((pair["p"] + pair["n"], "sky130_fd_pr__nfet_01v8", PAIR),
+                                  ([name for device in quad.values() for name in device], "sky130_fd_pr__nfet_01v8_lvt",
+                                   QUAD)):
+        for name in fingers:
+            for parameter, value in values.items():
+                lines.append(f"{model.device_vector(name, kind, parameter)} = {value:.6e}")
+    offset = OFFSET_STATIC_MV * 1e-3
+    scale = STATIC_LOAD_KOHM / LOAD_KOHM
+    figures = {"code_32": offset,
+               "if_stepped": offset + 2 * model.DC_STEP * STATIC_LOAD_KOHM * 1e3,
+               "degeneration_current": model.DEGENERATION_STEP / (DEGENERATION_KOHM * 1e3)}
+    for bit, code in model.TRIM_CODES.items():
+        weight = WEIGHTS_MV[bit] * scale * 1e-3
+        figures[f"code_{code}"] = offset - weight if bit == 5 else offset + weight
+    for name, value in figures.items():
+        lines.append(f"{name} = {value:.9e}")
+    text = "Note: block runs\n" + "\n".join(lines) + "\n"
+    return garble(text) if garble else text
+
+
+def write_block_records(folder):
+    omega = 2 * math.pi * tone.RF_HZ
+    time = numpy.arange(0, model.PROBE_RUN, 5e-12)
+    admittance = complex(QUAD_CONDUCTANCE, omega * QUAD_CAPACITANCE) / 2
+    response = model.QUAD_PROBE_AMPLITUDE / admittance
+    write_record(os.path.join(folder, "quad_node.dat"), {
+        "time": time, "quad_node": sine(time, abs(response), tone.RF_HZ, math.atan2(response.imag, response.real))})
+
+    gate = 1e-3
+    node = gate * RF_TRANSCONDUCTANCE / abs(2 * admittance)
+    write_record(os.path.join(folder, "rf_run.dat"), {
+        "time": time, "quad_node": sine(time, node, tone.RF_HZ, 0.4), "gate": sine(time, gate, tone.RF_HZ)})
+
+    time = numpy.arange(0, model.LO_RUN, 40e-12)
+    ripple = sine(time, 0.05e-3, 2 * tone.LO_HZ)
+    if_node = OFFSET_SWITCHED_MV * 1e-3 + ripple
+    write_record(os.path.join(folder, "lo_run.dat"), {"time": time, "lo_gate": sine(time, 0.38, tone.LO_HZ),
+                                                      "if_node": if_node})
+    step = ramp_step(time, 2 * model.IF_STEP * LOAD_KOHM * 1e3, model.IF_STEP_START, model.IF_STEP_RISE,
+                     LOAD_KOHM * IF_CAPACITANCE_FF * 1e-12)
+    write_record(os.path.join(folder, "lo_step.dat"), {"time": time, "if_node": if_node + step})
+
+
+def comparator_log(garble=None):
+    text = (f"Note: comparator\ncommon_mode_v = 1.22\noffset_swap_low_mv = {THRESHOLD_LOW_MV}\n"
+            f"offset_swap_high_mv = {THRESHOLD_HIGH_MV}\nswap_residual_mv = 0.2\ndecision_ns = {DECISION_NS}\n")
+    return garble(text) if garble else text
+
+
+@pytest.fixture
+def simulator(monkeypatch):
+    """Stands in for ngspice: each deck gets the synthetic log of its kind, and the block runs their records."""
+    logs = {"model_blocks": blocks_log(), "model_comp": comparator_log()}
+    ran = []
+
+    def run(folder, deck_name, deck_text):
+        ran.append(deck_name)
+        if deck_name == "model_blocks":
+            assert "tran 40p" in deck_text and ".include core_probe.sp" in deck_text
+            write_block_records(folder)
+        return logs[deck_name]
+
+    monkeypatch.setattr(model, "run_ngspice", run)
+    return logs, ran
+
+
+def extract(tmp_path):
+    return model.block_parameters(str(tmp_path), "/run/header.spice", CORE)
+
+
+# offset and trim
+
+def test_offsets_and_trim_weights_known_answer(tmp_path, simulator):
+    parameters, extra = extract(tmp_path)
+    assert parameters["offset_static_mv"] == pytest.approx(OFFSET_STATIC_MV, rel=1e-6)
+    assert parameters["offset_switched_mv"] == pytest.approx(OFFSET_SWITCHED_MV, rel=1e-3)
+    assert extra["static_load_kohm"] == pytest.approx(STATIC_LOAD_KOHM, rel=1e-6)
+    assert parameters["load_kohm"] == pytest.approx(LOAD_KOHM, rel=1e-3)
+    assert parameters["if_capacitance_ff"] == pytest.approx(IF_CAPACITANCE_FF, rel=5e-3)
+    for bit in range(6):
+        # each weight is positive and taken to the switched load, 38 / 35 of the static one
+        assert parameters[f"trim_weight_{bit}_mv"] == pytest.approx(WEIGHTS_MV[bit], rel=2e-3)
+
+
+def test_transconductor_and_quad_known_answer(tmp_path, simulator):
+    parameters, extra = extract(tmp_path)
+    assert parameters["pair_current_ua"] == pytest.approx(15.0, rel=1e-6)
+    assert parameters["pair_gm_us"] == pytest.approx(320.0, rel=1e-6)
+    assert parameters["pair_gmb_us"] == pytest.approx(60.0, rel=1e-6)
+    assert parameters["quad_gm_us"] == pytest.approx(150.0, rel=1e-6)
+    assert parameters["quad_gmb_us"] == pytest.approx(20.0, rel=1e-6)
+    assert extra["quad_current_ua"] == pytest.approx(7.5, rel=1e-6)
+    assert parameters["degeneration_kohm"] == pytest.approx(DEGENERATION_KOHM, rel=1e-6)
+    assert parameters["quad_source_capacitance_ff"] == pytest.approx(QUAD_CAPACITANCE * 1e15, rel=2e-3)
+    assert extra["pair_rf_transconductance_us"] == pytest.approx(RF_TRANSCONDUCTANCE * 1e6, rel=2e-3)
+    assert extra["lo_amplitude_mv"] == pytest.approx(380.0, rel=1e-3)
+
+
+def test_unequal_pair_sides_are_averaged(tmp_path, simulator):
+    logs, _ = simulator
+    logs["model_blocks"] = logs["model_blocks"].replace("@m.xcore.x0.msky130_fd_pr__nfet_01v8[id] = 7.500000e-06",
+                                                        "@m.xcore.x0.msky130_fd_pr__nfet_01v8[id] = 9.500000e-06")
+    parameters, _ = extract(tmp_path)
+    assert parameters["pair_current_ua"] == pytest.approx(16.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("code_0 = ", "code_zero = "),
+    lambda text: text.replace("code_48 = ", "code_48 = x"),
+    lambda text: text.replace("if_stepped = ", "if_step = "),
+    lambda text: text.replace("degeneration_current = ", "degeneration_current = -"),
+    lambda text: text.replace("[gm] = 1.600000e-04", "[gm] = 1.6e-04x", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if "x10." not in line),
+    lambda text: text.replace("if_stepped = 7.7", "if_stepped = -7.7"),
+])
+def test_garbled_block_log_fails(tmp_path, simulator, garble):
+    logs, _ = simulator
+    logs["model_blocks"] = blocks_log(garble)
+    with pytest.raises(model.BenchError):
+        extract(tmp_path)
+
+
+def test_missing_block_record_fails(tmp_path, simulator, monkeypatch):
+    logs, _ = simulator
+
+    def run(folder, deck_name, deck_text):
+        write_block_records(folder)
+        os.remove(os.path.join(folder, "lo_step.dat"))
+        return logs[deck_name]
+
+    monkeypatch.setattr(model, "run_ngspice", run)
+    with pytest.raises(tone.MeasurementError):
+        extract(tmp_path)
+
+
+# comparator
+
+def test_comparator_thresholds_keep_their_swap_state_and_sign(tmp_path, simulator):
+    found = model.comparator_parameters(str(tmp_path), "/run/header.spice", CORE)
+    assert found == {"threshold_swap_low_mv": pytest.approx(THRESHOLD_LOW_MV),
+                     "threshold_swap_high_mv": pytest.approx(THRESHOLD_HIGH_MV),
+                     "decision_ns": pytest.approx(DECISION_NS)}
+    assert simulator[1] == ["model_comp"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("decision_ns = ", "decision = "),
+    lambda text: text.replace("offset_swap_low_mv = 2.5", "offset_swap_low_mv = nan"),
+    lambda text: text.replace("offset_swap_high_mv = ", "offset_swap_high_mv = -x"),
+    lambda text: "",
+])
+def test_garbled_comparator_log_fails(tmp_path, simulator, garble):
+    logs, _ = simulator
+    logs["model_comp"] = comparator_log(garble)
+    with pytest.raises(model.BenchError):
+        model.comparator_parameters(str(tmp_path), "/run/header.spice", CORE)
