@@ -1,14 +1,130 @@
-Calibration logic bench
-=======================
+Calibration logic
+=================
 
-The logic bench runs hamix_cal (rtl/hamix_cal.sv) in Icarus Verilog 13 against the real-number model of the mixer (model/hamix_model.sv). Each copy of the logic drives the model's trim code, swap and comparator clock, and takes the model comparator's decision. A checker beside each pair watches the logic's ports only and holds them to the calibration table of the architecture and the README. Every figure on this page therefore comes from the model with the RTL, not from transistors.
+hamix_cal (rtl/hamix_cal.sv) runs the power-up offset calibration. It synchronises CAL_EN and IFA_EN, searches the trim code in two six-bit successive-approximation passes with the comparator inputs swapped between them, loads the mean code rounded half up, and gates the comparator clock. Its flops reset asynchronously from RST_N, and the code is held in them once the search ends.
 
-Design
-------
+Ports
+-----
 
-benches/logic/hamix_pair.sv holds one hamix_cal, one hamix_model and one checker. The model runs with the typical figures of the trim DAC and comparator pages: bit weights of 1.582, 3.163, 6.326, 12.65, 25.31 and 50.61 mV (the typical step of 1.5816 mV times each bit's units), a decision 5 ns after the comparator clock edge, and the IF pole of 40 kOhm and 580 fF (23.2 ns). Its filter step is 5 ns, because RF is quiet and the LO need not be simulated. A comparator offset c with a swap residual r puts the thresholds at c + r with SWAP low and at -c + r with SWAP high. The clock runs at 4 MHz.
+.. list-table::
+   :header-rows: 1
 
-The checker (class calibration_check in benches/logic/logic_bench.sv) keeps its own copy of the two-flop synchroniser and of both passes, fed with the decision that the logic samples at each edge. It expects the table's sequence: mid-scale at edge 3, pass A decisions at edges 4 to 9, SWAP and mid-scale at edge 9, inverted pass B decisions at edges 10 to 15, the mean rounded half up at edge 15, and CAL_DONE at edge 16. Its checks fall into these kinds.
+   * - port
+     - direction
+     - description
+   * - clk
+     - in
+     - calibration clock, 3.2 to 4 MHz with each phase at least 125 ns
+   * - rst_n
+     - in
+     - asynchronous reset, active low: code 32, every other output low, and the clock gate's latch opened
+   * - cal_en
+     - in
+     - level whose synchronised rising edge starts a search
+   * - ifa_en
+     - in
+     - IF amplifier mode, synchronised in two flops; a change makes the held code stale
+   * - compare
+     - in
+     - the comparator's decision, sampled at each rising edge of a search
+   * - trim[5:0]
+     - out
+     - trim code, offset binary
+   * - swap
+     - out
+     - comparator input swap, high in pass B
+   * - compare_clock
+     - out
+     - comparator clock, high while clk is low in the cycles of a search
+   * - cal_done
+     - out
+     - search finished in the present mode and code held
+   * - cal_sat
+     - out
+     - a pass ended in the first or last step of the span
+
+Sequence
+--------
+
+CAL_EN passes through a two-flop synchroniser. The edge that first samples it high is edge 1, and the search then follows the calibration table of the architecture and the README: mid-scale at edge 3, pass A decisions at edges 4 to 9, SWAP and mid-scale at edge 9, inverted pass B decisions at edges 10 to 15, the mean code at edge 15 and CAL_DONE at edge 16. The code changes on the rising edge of CLK, the comparator evaluates while CLK is low, and its SR latch holds the decision across the next rising edge, where the logic samples it.
+
+A pass ends at the largest code whose IF lies at or below the comparator's threshold. CAL_SAT is set when either pass ends at code 0, 62 or 63, that is where its crossing lies in the first or the last step of the span or beyond it. The rule is symmetric about mid-scale. A pass that ends at code 0 cannot tell a crossing in the first step from one below the span, and its mirror, a crossing in the last step, ends at code 62.
+
+Clock
+-----
+
+CLK may run from 3.2 MHz to 4 MHz, with each phase at least 125 ns: a duty cycle of exactly 50% at 4 MHz and 40% to 60% at 3.2 MHz. The high phase is the IF's settling time after a code step, and 125 ns is the settling budget of the architecture (4.8 time constants at slow_cold, 0.4 mV after the largest step). The low phase holds the comparator's evaluation, and it is held to the same 125 ns, because the comparator and the cal bench have been run only at 4 MHz and 50%. The 5 us limit on the calibration allows at most 16 periods of 312.5 ns, which sets the lowest frequency. flow/constraint.sdc times the logic with a 250 ns period and a 125 ns high phase, the shortest period and phases of the range, which covers the rest of it because every check there spans one period or one phase.
+
+Mode changes
+------------
+
+IFA_EN selects the comparator's input in the analog blocks directly, and reaches the logic through its own two-flop synchroniser. At the start of a search the logic keeps the synchronised mode, and CAL_DONE stands for a code found in that mode. Whenever the synchronised mode differs from it, CAL_DONE is cleared, and it rises again only at the end of a search that saw no change. The logic acts on IFA_EN two edges after it samples it, as on CAL_EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - first edge to sample the change
+     - result
+   * - at or before edge 1 of a search, together with CAL_EN
+     - the search runs in the new mode and ends with CAL_DONE high
+   * - edges 2 to 14
+     - the search runs to its end and loads its code, and CAL_DONE stays low
+   * - edge 15 or 16
+     - CAL_DONE rises at edge 16 and falls at edge 17 or 18; a change sampled at edge 15 may have reached the last decision, so that code is stale too
+   * - any edge after CAL_DONE
+     - CAL_DONE falls two edges later, and no search starts
+   * - any edge with CAL_EN low
+     - nothing, since CAL_DONE is already low
+
+A change and its return within one search count as a change. CAL_SAT describes the last search and is kept. The controller calibrates again after every mode change: it lets the new mode settle, drops CAL_EN once CAL_DONE is low, and raises it again. A CAL_DONE seen within three periods of a change of IFA_EN is not a completion in the new mode.
+
+Reset and the comparator clock gate
+-----------------------------------
+
+Every flop resets from RST_N, and the outputs come straight from the flops. The comparator clock leaves a latch clock gate, the kit's sky130_fd_sc_hd__dlclkp_1 under the SYNTHESIS define (which the flow's Yosys sets) and a latch of the same function in simulation. The gate's latch is open while its clock input is low, and its output is that clock input ANDed with the latched enable. Its clock input is ~clk AND rst_n, so the latch is open through a reset and takes the reset enable, and compare_clock is low even while CLK stands still. Without rst_n there, a latch that powers up with CLK static low keeps its power-up state until CLK is first high, and the reset test counts compare_clock unknown (see the note on the clock gate latch at power-up).
+
+A simulated flop resets only on an edge of RST_N, while silicon resets on the level. Every simulation therefore gives RST_N an edge: the Icarus testbenches drive it from 1 to 0 at time zero, and the SPICE benches pulse it low from 20 ns to 200 ns. The co-simulated logic in the cal bench reads code 0 from Verilator's initial values until the fall at 20 ns, and code 32 from then until CAL_EN.
+
+Logic bench
+-----------
+
+The logic bench runs hamix_cal in Icarus Verilog 13 against the real-number model of the mixer (model/hamix_model.sv). Each copy of the logic drives the model's trim code, swap and comparator clock, and takes the model comparator's decision. A checker beside each pair watches the logic's ports only and holds them to the calibration table and to the mode rules above. Every figure in this section comes from the model with the RTL, not from transistors.
+
+Model parameters
+^^^^^^^^^^^^^^^^
+
+The model runs with the model bench's trim weights, IF pole and decision time at tt, slow_cold and fast_hot, read from doc/records/model_parameters.csv, and the comparator offsets and swap residuals come from the comparator bench's thresholds with mismatch in doc/records/comparator_thresholds.csv. run.py passes each corner's parameters to the testbenches as macros, so a missing or unreadable record stops the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - unit step (bit 0)
+     - IF pole
+     - decision time
+     - worst swap residual, 10 samples
+   * - tt
+     - 1.507 mV
+     - 24.2 ns
+     - 4.99 ns
+     - 0.034 mV
+   * - slow_cold
+     - 1.629 mV
+     - 26.0 ns
+     - 8.60 ns
+     - 0.137 mV
+   * - fast_hot
+     - 1.353 mV
+     - 21.4 ns
+     - 3.63 ns
+     - 0.022 mV
+
+The model's filter step is 5 ns, because RF is quiet and the LO need not be simulated. A comparator offset c with a swap residual r puts the thresholds at c + r with SWAP low and at -c + r with SWAP high. The clock runs at 4 MHz. The pairs of the mode-change case also model the amplifier mode with the targets of the architecture's section on the IF amplifier, since the amplifier is not characterised yet: a gain of 3.35 (10.5 dB) on the IF and on every weight, an output time constant of 22 ns, and an input offset of its own. In that mode the IF is read at IFAP/IFAN, and the pair takes the decision of the amplifier mode's comparator while IFA_EN is high.
+
+Checks
+^^^^^^
+
+The checker (class calibration_check in benches/logic/logic_bench.sv) keeps its own copy of both synchronisers and of both passes, fed with the decision that the logic samples at each edge.
 
 .. list-table::
    :header-rows: 1
@@ -26,20 +142,20 @@ The checker (class calibration_check in benches/logic/logic_bench.sv) keeps its 
    * - hold
      - the outputs move only at a rising CLK edge or a falling RST_N, and the comparator clock only at a CLK edge
    * - done
-     - CAL_DONE is high after an edge only if the synchronised CAL_EN was high before it
+     - CAL_DONE is high after an edge only if the synchronised CAL_EN was high before it and the synchronised IFA_EN has not moved since the search started
    * - saturation
-     - CAL_SAT follows each pass's end code, is set where a pass's crossing lies outside the DAC's span, and is clear where both lie inside
+     - CAL_SAT follows each pass's end code by the rule above, is set where a pass's crossing certainly lies in the first or last step or beyond, and is clear where both certainly lie further inside
    * - residual
-     - the IF after a calibration without CAL_SAT lies within the bound below
+     - the IF after a calibration without CAL_SAT lies within the bound below, in the mode that the search started in
    * - outcome
      - the case's own expectations (codes against a reference pair, counts of calibrations and CAL_DONE edges)
 
-Each pass ends less than one step below its crossing, so the mean rounded half up lies between one step below and half a step above the middle of the two crossings, which is the swap residual r. The bound widens this by twice the DAC's end-point non-linearity E and by the settling S of the largest code jump (the return to mid-scale, 50.61 mV) over half a period less one filter step. With the weights above, the IF must lie between r - 1.878 mV and r + 1.087 mV. A mean rounded down would reach about one and a half steps, r - 2.37 mV.
+A search that saw a mode change, in the synchronised mode or in any decision it sampled, has a stale code by design, and only its CAL_DONE is checked. Each pass ends less than one step below its crossing, so the mean rounded half up lies between one step below and half a step above the middle of the two crossings, which is the swap residual r. The bound widens this by twice the DAC's end-point non-linearity and by the settling of the largest code jump (the return to mid-scale) over half a period less one filter step. Relative to r the IF must lie within -1.848 to +1.094 mV at tt, -2.146 to +1.332 mV at slow_cold and -1.514 to +0.838 mV at fast_hot. A mean rounded down would reach about one and a half steps.
 
 Running the bench
------------------
+^^^^^^^^^^^^^^^^^
 
-The bench is the command bench ``logic`` in signoff/hamix.toml, with no corners. ``python3 benches/logic/run.py`` compiles each testbench with ``iverilog -g2012``, runs it with vvp, reads every log line and prints one line a case, the missed cases apart, and the two figures.
+The bench is the command bench ``logic`` in signoff/hamix.toml, with no corners of its own. ``python3 benches/logic/run.py`` compiles each testbench with ``iverilog -g2012``, runs it with vvp, reads every log line and prints one line a case and corner, the missed cases apart, and the two figures.
 
 .. list-table::
    :header-rows: 1
@@ -47,16 +163,16 @@ The bench is the command bench ``logic`` in signoff/hamix.toml, with no corners.
    * - figure
      - meaning
    * - failures
-     - failed checks over every case
+     - failed checks over every case and corner
    * - reset_unknown_outputs
      - output bits left x or z in the reset windows
 
-The script exits non-zero, printing no figure, when Icarus is missing, a compile or run fails, or a log holds an unreadable, missing or extra line. The sweep is compiled in 28 parts of up to 193 pairs, because Icarus's elaboration time grows faster than the number of model instances.
+The script exits non-zero, printing no figure, when Icarus is missing, a record cannot be read, a compile or run fails, or a log holds an unreadable, missing or extra line. The sweep is compiled in 28 parts of up to 193 pairs at each corner, because Icarus's elaboration time grows faster than the number of model instances.
 
 Cases
------
+^^^^^
 
-Results from ``python3 benches/logic/run.py``, the bench's command, which took 89 s of CPU. The residual column gives the IF less the swap residual after each calibration without CAL_SAT.
+Results from ``signoff sim signoff/hamix.toml logic``, which took 5.1 min of CPU. Every case but the sweep runs at tt. The residual column gives the IF less the swap residual after each judged calibration without CAL_SAT.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +184,7 @@ Results from ``python3 benches/logic/run.py``, the bench's command, which took 8
    * - precharge
      - two held calibrations (3.7 mV with a 5 mV comparator offset, -21.3 mV with -10 mV)
      - 13 comparator clock pulses each
-     - pass, 1130 checks, -1.042 to -0.742 mV
+     - pass, 1130 checks, -0.821 to -0.198 mV
    * - enable_short
      - CAL_EN pulses of 100 ns and 240 ns between two edges, and of 100 ns and 10 ns across one
      - a pulse no edge samples changes nothing; a sampled one runs a search to its end with CAL_DONE low
@@ -97,84 +213,130 @@ Results from ``python3 benches/logic/run.py``, the bench's command, which took 8
      - static quad offset of -40 mV and running offset of +7.3 mV, and the reverse; the LO starts 20 ns after CAL_EN, after edges 1 and 2, and 5 ns before edge 3
      - the code of a pair whose LO runs throughout
      - pass, 5648 checks
+   * - mode_change
+     - IFA_EN changed after CAL_DONE in either direction; changed 0, 1, 6, 13, 14 and 15 periods after CAL_EN rose; changed and returned within one search; two reference pairs in one mode each
+     - CAL_DONE low at the third edge after a change that follows CAL_DONE, code held and no search; CAL_DONE at the end high only for the change that came with CAL_EN, with one rise for changes at 14 and 15 periods; a recalibration after a change in either direction and after a change during a search gives the code of the reference pair in the new mode
+     - pass, 6577 checks
    * - clock_stopped
      - CLK stopped high in one pair and low in the other for 100 us after CAL_DONE, then restarted
      - outputs unchanged over the stop, CAL_DONE low within 3 periods of CAL_EN, the same code from a second calibration
      - pass, 1139 checks
-   * - sweep
-     - mixer offsets from -48 to +48 mV in 0.25 mV steps against comparator offsets of 0, +/-5, +/-10 and +/-15 mV, once without and once with a swap residual of +/-0.14 mV (5390 calibrations, CAL_EN at 48 phases)
-     - CAL_SAT where a pass leaves the span (870 calibrations), the residual bound everywhere else
-     - pass, 1308840 checks, -1.639 to +0.771 mV, 3760 to 3995 ns
+   * - sweep, at each corner
+     - mixer offsets from -48 to +48 mV in 0.25 mV steps against comparator offsets of 0, +/-5, +/-10 and +/-15 mV, once without and once with the corner's worst swap residual of either sign (5390 calibrations at each corner, CAL_EN at 48 phases)
+     - CAL_SAT where a pass ends within a step of an end, the residual bound everywhere else
+     - pass at every corner; tt 1308474 checks, 1212 with CAL_SAT, -1.622 to +0.667 mV; slow_cold 1308864 checks, 810 with CAL_SAT, -1.820 to +0.595 mV; fast_hot 1307998 checks, 1730 with CAL_SAT, -1.359 to +0.539 mV; 3760 to 3995 ns
 
 An enable dropped before CAL_DONE does not stop the search, which runs to its end and loads its code. The logic acts on CAL_EN two edges after it samples it, so an enable still sampled high at edge 14 lets CAL_DONE rise at edge 16 for one or two periods.
 
 Reset test
 ----------
 
-benches/logic/reset_tb.sv runs hamix_cal alone and counts, in each window, the output bits (six of TRIM, SWAP, COMPARE_CLOCK, CAL_DONE and CAL_SAT) that are x or z at any sample (every 5 ns and at every change). In the power-up windows RST_N is tied low from time zero, so it has no edge, CAL_EN is low and the comparator input is x. The mid-pass windows run a calibration with the comparator input x throughout, assert RST_N between clock edges, drop CAL_EN during the reset, and release it.
+benches/logic/reset_tb.sv runs hamix_cal alone and counts, in each window, the output bits (six of TRIM, SWAP, COMPARE_CLOCK, CAL_DONE and CAL_SAT) that are x or z at any sample (every 5 ns and at every change). RST_N falls from 1 to 0 at time zero in every copy, so a window shows an unknown only where silicon would have one too. CAL_EN is low in the power-up and release windows, and the comparator input is x throughout.
 
 .. list-table::
    :header-rows: 1
 
    * - window
      - condition
-     - unknown bits, RTL before the reset gates
      - unknown bits, last run
    * - power_up_clock_low_static
-     - 1 to 2 us, CLK static low
-     - 10
+     - 1 to 2 us, RST_N low, CLK static low
      - 0
    * - power_up_clock_high_static
-     - 1 to 2 us, CLK static high
-     - 9
+     - 1 to 2 us, RST_N low, CLK static high
      - 0
    * - power_up_clock_low_running
      - 2.5 to 5 us, CLK running, RST_N still low
      - 0
-     - 0
    * - power_up_clock_high_running
      - 2.5 to 5 us, CLK running, RST_N still low
      - 0
+   * - released_clock_low_static
+     - RST_N released at 1 us with CLK static low, CLK started at 2 us, watched to 7 us, IFA_EN high
+     - 0
+   * - released_clock_high_static
+     - the same with CLK static high
      - 0
    * - reset_in_pass_a
      - from RST_N falling in pass A, through the release, for 2.3 us
      - 0
-     - 0
    * - reset_in_pass_b
      - from RST_N falling in pass B, through the release, for 1.7 us
      - 0
-     - 0
 
-The logic now drives its outputs from RST_N while it is low (see the note on the calibration reset outputs). The cal bench at tt, rerun after that change with ``signoff sim signoff/hamix.toml cal --corner tt``, gave the same trim code (31, and the same codes in all 10 mismatch samples) and the same calibration time (3.777 us).
+The release windows repeat the failing case of the design review (row W1), in which the logic of the first release, with its outputs gated by RST_N, showed TRIM, SWAP, CAL_DONE and its state unknown for 20 periods. That logic, run as a test patch (tests/cases/logic/reset_gates_restored.patch), shows no unknown in any window once RST_N has its edge at time zero, so those unknowns were the simulator's and not the design's. A flop left out of the reset (trim_not_reset.patch) shows 6 unknown bits in every power-up and release window, and the clock gate's latch clocked from CLK alone (gate_latch_without_reset.patch) shows compare_clock unknown in both windows with CLK static low. tests/test_logic_bench.py runs all three.
+
+The cal bench at tt, run with ``signoff sim signoff/hamix.toml cal --corner tt`` before and after the gates were removed and the clock gate and the mode input added, gave the same trim code (31) and offset after calibration (0.936 mV) without mismatch, and the same codes and offsets in all 10 mismatch samples (codes 24 to 38, at most 0.933 mV), with the calibration time at 3.777 us in both.
 
 Model calibration record
 ------------------------
 
-``make model-calibration`` calibrates 1,000 pairs on the model and hamix_cal, with mixer and comparator offsets drawn with seed 2026. The mixer offset has a sigma of 6.79 mV, the sigma of the offset before trim over the 40 tt samples of the mismatch record. The comparator offset has a sigma of 5.1 mV, the comparator page's offset sigma at tt. There is no swap residual. benches/logic/calibration_record.py writes each sample's offsets, final code, IF after calibration and CAL_SAT to doc/records/model_calibration.csv, a generated file.
+``make model-calibration`` calibrates 1,000 pairs on the model and hamix_cal at each of tt, slow_cold and fast_hot, with the corner's parameters from the model record. The mixer offsets are drawn with seed 2026, a stream for each corner, with the sigma of the offset before trim over that corner's samples of the mismatch record (6.79, 6.97 and 6.07 mV). The comparator's two thresholds are drawn together from a normal distribution with the mean and covariance of the corner's 10 samples in the comparator record, which gives each sample its offset c and its swap residual r. benches/logic/calibration_record.py writes each sample's offsets, residual, final code, IF after calibration and CAL_SAT to doc/records/model_calibration.csv, a generated file.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - tt
+     - slow_cold
+     - fast_hot
    * - drawn mixer offsets
-     - -25.4 to +22.0 mV, 7.0 mV sigma
+     - -25.4 to +22.0 mV, 7.00 mV sigma
+     - -21.6 to +24.0 mV, 7.12 mV sigma
+     - -18.8 to +22.3 mV, 6.23 mV sigma
    * - drawn comparator offsets
-     - -15.6 to +17.0 mV, 5.0 mV sigma
+     - -18.2 to +14.6 mV, 5.07 mV sigma
+     - -19.2 to +13.9 mV, 5.06 mV sigma
+     - -18.9 to +17.4 mV, 5.13 mV sigma
+   * - drawn swap residuals
+     - -0.065 to +0.062 mV
+     - -0.276 to +0.240 mV
+     - -0.048 to +0.061 mV
    * - worst IF after calibration
-     - -1.551 mV (sample 865)
+     - -1.500 mV (sample 978)
+     - -1.671 mV (sample 876)
+     - -1.304 mV (sample 948)
    * - IF after calibration
-     - -0.39 mV mean, 0.51 mV sigma
+     - -0.37 mV mean, 0.49 mV sigma
+     - -0.44 mV mean, 0.53 mV sigma
+     - -0.32 mV mean, 0.43 mV sigma
    * - CAL_SAT set
      - 0 samples
+     - 0 samples
+     - 0 samples
    * - final codes
-     - 18 to 48
+     - 17 to 49
+     - 17 to 45
+     - 15 to 46
    * - failed checker checks
      - 0
+     - 0
+     - 0
 
-The run took 17 s of CPU. The mean code lies between one step below and half a step above the middle of the two crossings, so the IF after calibration averages about a quarter step (0.39 mV) below zero.
+The run took 51 s of CPU. The mean code lies between one step below and half a step above the middle of the two crossings, so the IF after calibration averages about a quarter step below zero. The drawn residuals at slow_cold reach twice the worst of the 10 measured ones, because the draw follows a fitted normal distribution.
+
+Records
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - record
+     - target
+     - runs
+   * - doc/records/model_parameters.csv
+     - ``make model-parameters``
+     - ``signoff sim signoff/hamix.toml model --corner tt,slow_cold,fast_hot``, about 3.5 CPU-minutes, then benches/logic/records.py
+   * - doc/records/comparator_thresholds.csv
+     - ``make comparator-thresholds``
+     - ``signoff sim signoff/hamix.toml comp --corner tt,slow_cold,fast_hot --samples 10``, about 6.4 CPU-minutes, then benches/logic/records.py
+   * - doc/records/model_calibration.csv
+     - ``make model-calibration``
+     - the two records above and benches/logic/calibration_record.py
+
+The two records are generated from the model and comparator benches as they stand, and must be made again when a block they measure changes.
 
 Simulator notes
 ---------------
 
-Icarus 13 elaborates a method call inside a for loop of a class method with a crash, returns true from $isunknown of a concatenation, and gives every element of a real array inside a class the last value written. The checker therefore uses while loops, tests unknowns with a reduction XOR, and keeps the weights as separate properties.
+Icarus 13 elaborates a method call inside a for loop of a class method with a crash, returns true from $isunknown of a concatenation, gives every element of a real array inside a class the last value written, and fails in code generation on a ?: between two class handles. The checker therefore uses while loops, tests unknowns with a reduction XOR, keeps the weights as separate properties, and chooses a mode's bounds with an if.
