@@ -20,7 +20,7 @@ xcomp VDD VSS IFP IFN IFAP IFAN COMPARE_CLOCK SWAP IFA_EN RST_N COMPARE hamix_co
 xifamp VDD VSS IFP IFN IFAP IFAN VBN IFA_EN hamix_ifamp
 
 * calibration logic
-alogic_in [CLK RST_N CAL_EN COMPARE] [clk_d rst_n_d cal_en_d compare_d] hamix_logic_in
-alogic [clk_d rst_n_d cal_en_d compare_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d swap_d compare_clock_d cal_done_d cal_sat_d] hamix_cal_logic
+alogic_in [CLK RST_N CAL_EN IFA_EN COMPARE] [clk_d rst_n_d cal_en_d ifa_en_d compare_d] hamix_logic_in
+alogic [clk_d rst_n_d cal_en_d ifa_en_d compare_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d swap_d compare_clock_d cal_done_d cal_sat_d] hamix_cal_logic
 alogic_out [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d swap_d compare_clock_d cal_done_d cal_sat_d] [TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP COMPARE_CLOCK CAL_DONE CAL_SAT] hamix_logic_out
 .ends hamix
