@@ -67,16 +67,29 @@ sim: setup $(COSIM)
 	grep -E '^(trim_code|if_dc_mv|if_common_v) = ' build/sim/benches/gain.log
 	python3 benches/tone.py gain build/sim/benches --nominal
 
-# cal bench over fixed-seed mismatch samples, outside CI; a missed row still leaves its records, and a sample without figures fails
+# cal bench over fixed-seed mismatch samples in both modes, outside CI; a missed row still leaves its records, and a
+# sample without figures fails
+# The default mode runs without --at, because --at ifa_en=0 renames its run folders. Its runs then also draw the
+# amplifier rows' samples, which collect leaves out, so they cost CPU time without reaching the records.
 MISMATCH_SAMPLES := tt:40 slow_cold:20 fast_hot:20
+MISMATCH_SAMPLES_AMPLIFIER := tt:20 slow_cold:10 fast_hot:10
 
 mismatch: $(COSIM) $(GDS)
-	mkdir -p build/mismatch
+	mkdir -p build/mismatch/default build/mismatch/amplifier
 	rm -f build/mismatch/records.csv
 	for entry in $(MISMATCH_SAMPLES); do \
 	  corner=$${entry%%:*}; samples=$${entry##*:}; \
-	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples > build/mismatch/$$corner.log 2>&1; \
-	  python3 benches/mismatch.py collect build/signoff/hamix.sim.cal/spec/cal $$corner build/mismatch/records.csv || exit 1; \
+	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples -j 2 \
+	    --out build/mismatch/default/$$corner > build/mismatch/default/$$corner.log 2>&1; \
+	  python3 benches/mismatch.py collect build/mismatch/default/$$corner/spec/cal $$corner default \
+	    build/mismatch/records.csv || exit 1; \
+	done
+	for entry in $(MISMATCH_SAMPLES_AMPLIFIER); do \
+	  corner=$${entry%%:*}; samples=$${entry##*:}; \
+	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples --at ifa_en=1 -j 2 \
+	    --out build/mismatch/amplifier/$$corner > build/mismatch/amplifier/$$corner.log 2>&1; \
+	  python3 benches/mismatch.py collect build/mismatch/amplifier/$$corner/spec/cal $$corner amplifier \
+	    build/mismatch/records.csv || exit 1; \
 	done
 	python3 benches/mismatch.py table build/mismatch/records.csv doc/mismatch_records.rst
 

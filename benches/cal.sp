@@ -11,7 +11,7 @@ rcal_en cal_en_source cal_en 1k
 
 .control
 set num_threads=1
-save v(ifp) v(ifn) v(cal_en) v(cal_done) v(cal_sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vdd)
+save v(ifp) v(ifn) v(ifap) v(ifan) v(ifa_en) v(cal_en) v(cal_done) v(cal_sat) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vdd)
 tran 60p 4.6u 0 60p
 let if = v(ifp) - v(ifn)
 meas tran offset_before avg if from=0.2u to=0.35u
@@ -39,9 +39,40 @@ echo "offset_after_signed_mv = $&offset_after_signed_mv"
 echo "cal_time_us = $&cal_time_us"
 echo "power_uw = $&power_uw"
 
+* amplifier mode: the offset at IFAP/IFAN referred to IFP/IFN
+* The gain is the change at IFAP/IFAN over the change at IFP/IFN between the settled ends of the search's
+* first two code windows, mid-scale and a quarter or three quarters, 16 codes or about 25 mV apart at IFP/IFN.
+let amplifier_mode = v(ifa_en)[0] gt 0.5 * v(vdd)[0]
+let output = v(ifap) - v(ifan)
+let deviation = abs(code - 32)
+if amplifier_mode
+  meas tran first_step when deviation=8 rise=1
+  let first_from = first_step - 50n
+  let first_to = first_step - 10n
+  let second_from = first_step + 200n
+  let second_to = first_step + 240n
+  meas tran input_first avg if from=$&first_from to=$&first_to
+  meas tran input_second avg if from=$&second_from to=$&second_to
+  meas tran output_first avg output from=$&first_from to=$&first_to
+  meas tran output_second avg output from=$&second_from to=$&second_to
+  meas tran output_after avg output from=4.2u to=4.6u
+  let amplifier_gain = (output_second - output_first) / (input_second - input_first)
+  let output_offset_after_signed_mv = 1e3 * output_after
+  let offset_referred_signed_mv = output_offset_after_signed_mv / amplifier_gain
+  let output_offset_after_mv = abs(output_offset_after_signed_mv)
+  let offset_referred_mv = abs(offset_referred_signed_mv)
+  let input_step_mv = 1e3 * (input_second - input_first)
+  echo "input_step_mv = $&input_step_mv"
+  echo "amplifier_gain = $&amplifier_gain"
+  echo "output_offset_after_signed_mv = $&output_offset_after_signed_mv"
+  echo "output_offset_after_mv = $&output_offset_after_mv"
+  echo "offset_referred_signed_mv = $&offset_referred_signed_mv"
+  echo "offset_referred_mv = $&offset_referred_mv"
+end
+
 * trajectory for the datasheet
 set wr_vecnames
 set wr_singlescale
-wrdata cal.dat if code v(cal_en) v(cal_done)
+wrdata cal.dat if code v(cal_en) v(cal_done) output
 .endc
 .end

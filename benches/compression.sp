@@ -12,7 +12,7 @@ vcal_en cal_en 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(ifp) v(ifn) v(ifap) v(ifan) v(rfp) v(rfn) v(xdut.xcore.quadp) v(xdut.xcore.quadn) v(xdut.xcore.tailp) v(xdut.xcore.tailn)
+save v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(ifa_en) v(vdd) v(ifp) v(ifn) v(ifap) v(ifan) v(rfp) v(rfn) v(xdut.xcore.quadp) v(xdut.xcore.quadn) v(xdut.xcore.tailp) v(xdut.xcore.tailn)
 
 * the amplifier mode adds levels where the cascade compresses
 op
@@ -27,10 +27,18 @@ else
   echo default > compression_mode.txt
 end
 echo $levels > compression_levels.txt
+echo level code_low code_high > compression_codes.txt
 foreach level $levels
+  * A second tran in one session finds the co-simulated logic at code 0; a reset starts it afresh, and it resets to 32.
+  * The reset also undoes an alter, so the level is set after it.
+  reset
   let source_amplitude = 1.6e-3 * $level
   alter @vrf[sin] = [ 0 $&source_amplitude 433.92e6 ]
   tran 60p 1.5u 0 60p
+  let code = 32*(v(trim5) gt 0.9) + 16*(v(trim4) gt 0.9) + 8*(v(trim3) gt 0.9) + 4*(v(trim2) gt 0.9) + 2*(v(trim1) gt 0.9) + (v(trim0) gt 0.9)
+  meas tran code_low min code from=0.5u to=1.5u
+  meas tran code_high max code from=0.5u to=1.5u
+  echo $level $&code_low $&code_high >> compression_codes.txt
   let if = v(ifp) - v(ifn)
   let gate = v(rfp) - v(rfn)
   wrdata compression_{$level}.dat if gate

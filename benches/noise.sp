@@ -2,7 +2,7 @@ hamix input-referred noise with the quad held static
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/hamix.sp
 .include board.sp
-.param vdd=1.8
+.param vdd=1.8 ifa_en=0
 .option sparse
 
 * supply and reference
@@ -30,21 +30,33 @@ vcompare_clock compare_clock 0 0
 vswap swap 0 0
 vreset rst_n 0 0
 
-* baseband loads
-cifp ifp 0 0.5p
-cifn ifn 0 0.5p
+* mode, and the baseband's 0.5 pF on the outputs that it selects
+vifa_en ifa_en 0 {ifa_en*vdd}
+cifp ifp 0 {0.5p*(1-ifa_en)}
+cifn ifn 0 {0.5p*(1-ifa_en)}
+cifap ifap 0 {0.5p*ifa_en}
+cifan ifan 0 {0.5p*ifa_en}
 
 xbias vdd vss iref vbn vbp vbpc vrfcm vlocm hamix_bias
 xcore vdd vss rfp rfn logp logn ifp ifn vbn hamix_core
 xtrimdac vdd vss vbp vbpc ifp ifn code_low code_low code_low code_low code_low code_high hamix_trimdac
-xcomp vdd vss ifp ifn vdd vdd compare_clock swap vss rst_n compare hamix_comp
+xcomp vdd vss ifp ifn ifap ifan compare_clock swap ifa_en rst_n compare hamix_comp
+xifamp vdd vss ifp ifn ifap ifan vbn ifa_en hamix_ifamp
 
 .control
 set num_threads=1
 op
+let amplifier_mode = v(ifa_en) gt 0.5 * v(vdd)
 ac lin 1 2e6 2e6
-let static_gain = abs((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
-noise v(ifp, ifn) vrf lin 1 2e6 2e6
+* the output that the baseband takes in this mode
+* The amplifier's own noise is not folded by the lo; the dsb factor below refers it as if it were.
+if op1.amplifier_mode
+  let static_gain = abs((v(ifap) - v(ifan)) / (v(rfp) - v(rfn)))
+  noise v(ifap, ifan) vrf lin 1 2e6 2e6
+else
+  let static_gain = abs((v(ifp) - v(ifn)) / (v(rfp) - v(rfn)))
+  noise v(ifp, ifn) vrf lin 1 2e6 2e6
+end
 setplot noise1
 let static_gain_db = db(ac1.static_gain)
 * the dsb factor pi / (2 sqrt 2) refers output noise folded from every lo harmonic to a signal in both sidebands

@@ -147,6 +147,7 @@ def main(arguments):
         report(figures)
         return
     names = read_words(os.path.join(folder, "compression_levels.txt"))
+    check_codes(os.path.join(folder, "compression_codes.txt"), names)
     mode = read_words(os.path.join(folder, "compression_mode.txt"))
     if mode not in (["default"], ["amplifier"]):
         raise MeasurementError(f"compression mode {' '.join(mode)} is neither default nor amplifier")
@@ -159,6 +160,31 @@ def main(arguments):
             gains.append(figures["cg_db"])
         reference = gains[int(numpy.argmin(levels))]
         report({f"cg{suffix}_small_db": reference, f"ip1db{suffix}_mv": compression_point(levels, gains, reference)})
+
+
+def check_codes(path, names, code=32):
+    """Every level's record must run at the mid-scale code throughout, as the deck's header says."""
+    rows = [line.split() for line in read_lines(path)[1:]]
+    levels = [row[0] for row in rows]
+    if levels != names:
+        raise MeasurementError(f"{path}: codes for levels {' '.join(levels)}, records for {' '.join(names)}")
+    for row in rows:
+        try:
+            low, high = float(row[1]), float(row[2])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path}: unreadable row {' '.join(row)}") from None
+        if low != code or high != code:
+            raise MeasurementError(f"{path}: level {row[0]} ran at codes {low:g} to {high:g}, not {code}")
+
+
+def read_lines(path):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    return lines
 
 
 def read_words(path):

@@ -153,6 +153,8 @@ def write_compression_run(folder, mode, levels, mixer_point_mv, cascade_point_mv
     """Records whose gain falls as 1 / sqrt(1 + (level / a)^2), 1 dB down at a / 1.965."""
     (folder / "compression_levels.txt").write_text(" ".join(str(level) for level in levels) + "\n")
     (folder / "compression_mode.txt").write_text(mode + "\n")
+    codes = "".join(f"{level} 32 32\n" for level in levels)
+    (folder / "compression_codes.txt").write_text("level code_low code_high\n" + codes)
     for prefix, point, gain in (("compression", mixer_point_mv, 4.0), ("cascade", cascade_point_mv, 12.0)):
         if point is None:
             continue
@@ -195,5 +197,26 @@ def test_compression_command_needs_its_mode(tmp_path, mode):
 def test_amplifier_mode_without_cascade_records_fails(tmp_path):
     write_compression_run(tmp_path, "default", [1, 30, 60, 100, 150], 80.0)
     (tmp_path / "compression_mode.txt").write_text("amplifier\n")
+    with pytest.raises(tone.MeasurementError):
+        tone.main(["compression", str(tmp_path)])
+
+
+@pytest.mark.parametrize("row", ["30 0 0", "30 32 33", "30 31 32", "30 32", "30 x 32"])
+def test_compression_level_off_mid_scale_or_garbled_fails(tmp_path, row):
+    write_compression_run(tmp_path, "default", [1, 30, 60, 100, 150], 80.0)
+    path = tmp_path / "compression_codes.txt"
+    path.write_text(path.read_text().replace("30 32 32", row))
+    with pytest.raises(tone.MeasurementError):
+        tone.main(["compression", str(tmp_path)])
+
+
+@pytest.mark.parametrize("content", [None, "", "level code_low code_high\n1 32 32\n"])
+def test_compression_codes_missing_or_short_fails(tmp_path, content):
+    write_compression_run(tmp_path, "default", [1, 30, 60, 100, 150], 80.0)
+    path = tmp_path / "compression_codes.txt"
+    if content is None:
+        path.unlink()
+    else:
+        path.write_text(content)
     with pytest.raises(tone.MeasurementError):
         tone.main(["compression", str(tmp_path)])
