@@ -9,7 +9,7 @@ GDS := build/gds/hamix_core.gds
 
 # block benches at the corner crossings, outside CI
 CROSSINGS := crossings/hamix_crossings.toml
-CROSSING_BENCHES = bias core comp trimdac compression
+CROSSING_BENCHES = bias core comp trimdac compression ifamp
 CROSSING_CORNERS = ff_85c_1v62_res_high,ff_85c_1v62_res_low,ss_m40c_1v62_res_low,ss_85c_1v62_res_high,ss_85c_1v62_res_low
 CROSSING_SAMPLES_comp = 4
 CROSSING_SAMPLES_trimdac = 4
@@ -69,27 +69,22 @@ sim: setup $(COSIM)
 
 # cal bench over fixed-seed mismatch samples in both modes, outside CI; a missed row still leaves its records, and a
 # sample without figures fails
-# The default mode runs without --at, because --at ifa_en=0 renames its run folders. Its runs then also draw the
-# amplifier rows' samples, which collect leaves out, so they cost CPU time without reaching the records.
+# A run without --at draws the samples of every sampled row, the amplifier mode's included, at each corner asked for,
+# with the same seeds in both modes; --at ifa_en=0 would rename the default mode's run folders.
 MISMATCH_SAMPLES := tt:40 slow_cold:20 fast_hot:20
-MISMATCH_SAMPLES_AMPLIFIER := tt:20 slow_cold:10 fast_hot:10
+MISMATCH_JOBS := 8
 
 mismatch: $(COSIM) $(GDS)
-	mkdir -p build/mismatch/default build/mismatch/amplifier
+	mkdir -p build/mismatch
 	rm -f build/mismatch/records.csv
 	for entry in $(MISMATCH_SAMPLES); do \
 	  corner=$${entry%%:*}; samples=$${entry##*:}; \
-	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples -j 2 \
-	    --out build/mismatch/default/$$corner > build/mismatch/default/$$corner.log 2>&1; \
-	  python3 benches/mismatch.py collect build/mismatch/default/$$corner/spec/cal $$corner default \
-	    build/mismatch/records.csv || exit 1; \
-	done
-	for entry in $(MISMATCH_SAMPLES_AMPLIFIER); do \
-	  corner=$${entry%%:*}; samples=$${entry##*:}; \
-	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples --at ifa_en=1 -j 2 \
-	    --out build/mismatch/amplifier/$$corner > build/mismatch/amplifier/$$corner.log 2>&1; \
-	  python3 benches/mismatch.py collect build/mismatch/amplifier/$$corner/spec/cal $$corner amplifier \
-	    build/mismatch/records.csv || exit 1; \
+	  signoff sim signoff/hamix.toml cal --corner $$corner --samples $$samples -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+	  for mode in default amplifier; do \
+	    python3 benches/mismatch.py collect build/mismatch/$$corner/spec/cal $$corner $$mode \
+	      build/mismatch/records.csv || exit 1; \
+	  done; \
 	done
 	python3 benches/mismatch.py table build/mismatch/records.csv doc/mismatch_records.rst
 

@@ -338,11 +338,14 @@ def step_time_constant(time, response, start, rise, settle_fraction=3e-3):
     if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
         raise BenchError("step record is too short or its time does not increase")
     moved = response - response[0]
-    tail = time >= time[-1] - 0.05 * (time[-1] - time[0])
+    span = time[-1] - time[0]
+    tail = time >= time[-1] - 0.05 * span
+    before = (time >= time[-1] - 0.10 * span) & ~tail
     final = numpy.mean(moved[tail])
     if final == 0:
         raise BenchError("the step moved nothing")
-    if numpy.ptp(moved[tail]) > settle_fraction * abs(final):
+    # the means of the last two windows, so that lo ripple left in the record does not count as drift
+    if not numpy.any(before) or abs(final - numpy.mean(moved[before])) > settle_fraction * abs(final):
         raise BenchError("the step response has not settled by the end of the record")
     remaining = 1 - moved / final
     area = numpy.sum((remaining[1:] + remaining[:-1]) / 2 * numpy.diff(time))
@@ -585,10 +588,7 @@ def block_parameters(folder, header, netlist, amplifier_mode=False):
     step_record = tone.read_wrdata(os.path.join(folder, "lo_step.dat"))
     time = step_record["time"]
     response = step_record["if_node"] - numpy.interp(time, lo_record["time"], lo_record["if_node"])
-    # In the amplifier mode IFP/IFN carry about 0.1 pF, and a tail of about 0.6% that settles with the LO
-    # network's 100 ns bias time constant is still moving at the end of the record, so 1% is taken there.
-    settle_fraction = 1e-2 if amplifier else 3e-3
-    time_constant, moved = step_time_constant(time, response, IF_STEP_START, IF_STEP_RISE, settle_fraction)
+    time_constant, moved = step_time_constant(time, response, IF_STEP_START, IF_STEP_RISE)
     if moved <= 0 or time_constant <= 0:
         raise BenchError(f"the if step moved {1e3 * moved:.4g} mV with a time constant of {1e9 * time_constant:.4g} ns")
     parameters["load_kohm"] = 1e-3 * moved / (2 * IF_STEP)

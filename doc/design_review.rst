@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. V1 to V3 came later from the logic bench, its reset test and the corner crossings. No limit of the specification was eased.
+The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. V1 to V3 came later from the logic bench, its reset test and the corner crossings. The signed-off release 1 was reviewed by reading and short simulations, which gave W1 to W7 for the calibration logic, its flow and the model, and the release 2 plan was reviewed by reading and hand calculation, which gave U1 to U9. X1 to X3 came from building the amplifier mode. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,113 @@ The architecture was reviewed twice before design work, by reading and hand calc
      - minor
      - The DAC's reference sink is 1.2% wider, so every unit is 1.2% larger. The span there is 41.15 mV, and the typical span and the unit current stay inside their rows.
      - trimdac_span, trimdac_span_corners and bias_dac_unit; the crossings record.
+
+Release 2: the IF amplifier mode
+--------------------------------
+
+The rows W1 to W7 repair release 1 and hold in both modes. W8 to W11 concern the layout of the core and come with the layout of every block. U6 concerns the second band, which is not built yet, and U3 and U4 the LO rejection, whose stretch rows are printed and listed in signoff/pending. Figures in this section come from the schematic runs named in the README's results unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - Every output of hamix_cal was gated with RST_N (V1), which works round the simulators' edge-triggered reset and does nothing in silicon. Released with CLK static and clocked later, Icarus showed TRIM, SWAP, CAL_DONE and the state unknown for 20 periods, and Verilator held TRIM at 0. The reset test kept RST_N low through its power-up windows, so only deleting the gates could fail it, and the gates put RST_N combinationally on the comparator clock.
+     - serious
+     - The gates are removed, and the outputs come straight from flops that reset from RST_N. Every simulation gives RST_N an edge: the Icarus testbenches drive it from 1 to 0 at time zero, and the SPICE benches pulse it low from 20 ns to 200 ns. The reset test has a window with RST_N released while CLK is static and the clock started later. RST_N still enters the clock input of the comparator clock gate (~clk AND rst_n), because the gate's latch has no reset of its own; it holds COMPARE_CLOCK low only while RST_N is low.
+     - logic_reset_unknown with the new window; the cal bench at tt gave the same code (31), offset after calibration (0.936 mV) and calibration time (3.777 us) before and after, and the same codes in its 10 mismatch samples.
+   * - W2
+     - The comparator clock gate was a plain AND gate, glitch-free only through hand-made data checks.
+     - minor
+     - The kit's latch clock gate sky130_fd_sc_hd__dlclkp_1, instantiated under the SYNTHESIS define, with a latch of the same function in simulation. OpenSTA times its enable from the cell's own setup and hold arcs.
+     - flow bench slacks; the flow fails unless the final netlist holds exactly one dlclkp.
+   * - W3
+     - The flow bench failed only on the lines that it parsed; check_setup findings, slew, capacitance and fanout violators and antenna violations were printed and ignored. The 0.8 nW with CLK stopped was the tt, 25 C leakage, about 3000 times less than at the fast Liberty corner.
+     - minor
+     - flow/run.sh fails on any check_setup line, any slew, capacitance or fanout violator and any antenna violation, and prints leakage and clocked power at tt and at the slow, fast and hot Liberty corners. The hot file gives 2.2 uW of leakage, 2750 times the typical figure.
+     - flow bench; tests of flow/reports.py for each failure.
+   * - W4
+     - CAL_SAT was set when a pass ended at code 0 even with the crossing inside the span, never in the mirror case at 63, and the bench's expectation copied the rule. The clock was given only as 4 MHz typical.
+     - minor
+     - CAL_SAT is set when a pass ends at code 0, 62 or 63, symmetric about mid-scale. CLK may run from 3.2 to 4 MHz with each phase at least 125 ns, and the SDC times the shortest period and phases of that range.
+     - logic bench saturation cases and sweep; flow bench.
+   * - W5
+     - The model's tail capacitance was solved from a block RF run so that the model reproduced it. It ran against the corner (100 fF at slow_cold, 176 fF at fast_hot), rose 27% over temperature, and bought 0.5 to 0.7 dB of the reported 0.2 dB agreement.
+     - serious
+     - The model's block bench measures the tail nodes' admittance directly with a differential probe, as it measures the quad nodes, and the model takes the pair's transconductance from the degenerated law with that capacitance. The bench prints the pair's measured RF transconductance beside the law's. The tail capacitance is now 166 fF at tt, 150 fF at slow_cold and 193 fF at fast_hot, and the model's error against the transistors 0.3 to 0.6 dB.
+     - model_cg_error at every corner; the model page.
+   * - W6
+     - The logic bench and the 1,000-calibration record ran on typed-in typical weights, 5% above CI's tt extraction, and on a comparator offset that flipped exactly with SWAP, so no swap residual and no corner entered, and the extracted parameters fed nothing.
+     - serious
+     - Both read the model bench's parameters at tt, slow_cold and fast_hot from a committed record (``make model-parameters``), and draw the comparator's two thresholds from the mean and covariance of the comparator bench's 10 mismatch samples at the corner (``make comparator-thresholds``). The parameter extraction has a known-answer test on case files.
+     - logic_failures; the model calibration record; unit tests.
+   * - W7
+     - The temperature record ran block simulations as costly as the transistor transient and compared nothing; there was no two-tone record, and the planted model fault duplicated cg_corners.
+     - minor
+     - ``make model-temperature`` runs the model bench at nine temperatures from -40 to 85 C at tt with its error against the transistors (0.43 to 0.55 dB). ``make model-intermodulation`` gives two tones 1 MHz apart on the model, with the transistors beside it at one level (IIP3 320.6 mV on the model, 345.1 mV on the transistors). The fault model_pair_factor_dropped drops the transconductor's factor of 2 in the model alone.
+     - records in doc/records; the fault, caught by model_cg_error.
+   * - U1
+     - The first draft put the amplifier mode at 100 uW, and lowered the compression and offset limits.
+     - serious
+     - The amplifier draws at most 15.2 uA at tt with anything it adds to the bias; it takes its tails from the core's VBN with no bias leg of its own. Every limit of the specification holds in both modes.
+     - ifamp_current; power_amplifier (88.97 uW at tt).
+   * - U2
+     - With the amplifier in the loop the trim step at IFAP/IFAN is 8.3 to 10.5 mV, so 5 mV there is out of reach with a 6-bit DAC, and two poles left a half-scale step unsettled at 125 ns.
+     - serious
+     - The offset after trim is judged at IFAP/IFAN and referred to IFP/IFN through the amplifier's DC gain, measured in the same cal run between the settled ends of the search's first two code windows. The amplifier's output time constant is at most 22 ns at slow_cold.
+     - offset_after_trim_amplifier (5 samples at tt) and offset_after_trim_amplifier_corners; ifamp_time_constant; ``make mismatch``.
+   * - U3
+     - An RC section for LO rejection would slow the calibration's settling past the after-trim budget.
+     - serious
+     - No RC section is in the design. The LO rejection work comes with the second band.
+     - offset_after_trim rows in both modes.
+   * - U4
+     - The plan's LO-rejection candidates do not reach 40 dB as argued.
+     - serious
+     - Not yet worked: the stretch rows print the figure in both modes, and signoff/pending lists them with their best figures.
+     - lo_rejection and lo_rejection_amplifier over 10 samples at tt.
+   * - U5
+     - Rows in every mode at release 1's sample counts would have cost 345 to 710 CPU-minutes.
+     - serious
+     - A cal run costs a third less with a 60 ps step, where no figure moved by more than 0.01 dB or 0.15 mV. The amplifier mode runs in CI at the three corners without mismatch, with 5 fixed-seed samples of the cal bench and 10 of the gain bench at tt; ``make mismatch`` runs the full counts in both modes.
+     - the README's CPU table and CI time.
+   * - U6
+     - By hand, the second band loses about 2.6 dB.
+     - minor
+     - The second band is not built yet; signoff/pending lists it.
+     - band-2 gain rows, to come.
+   * - U7
+     - A test pad and the amplifier's input on IFP/IFN would slow the default mode's calibration at slow_cold.
+     - minor
+     - No test pad. IFP/IFN carry only the amplifier's input, its wiring and, in the default mode, the baseband's 0.5 pF; the default mode's gain at tt fell from 12.56 to 12.51 dB.
+     - offset_after_trim_corners and cal_time in the default mode.
+   * - U8
+     - IFA_EN was invisible to hamix_cal, so CAL_DONE stayed high after a mode change with the other mode's code.
+     - minor
+     - IFA_EN reaches the logic through its own two-flop synchroniser, and a change of the synchronised mode clears CAL_DONE; a search that saw a change does not raise it.
+     - logic bench mode-change case.
+   * - U9
+     - The IF common mode runs from 0.93 V (85 C, 1.62 V, resistors high) to about 1.48 V.
+     - minor
+     - The amplifier's bench runs at both ends of that range at every corner.
+     - every ifamp row at input_common 0.93 and 1.48 V; the amplifier bench at the crossings.
+   * - X1
+     - The first input select gave the gates on INAP/INAN the size of those on INP/INN (pfet_01v8_lvt, L 0.35 um). In the default mode they sit at VDD and leaked 0.36 uA each at fast_hot into the selected gate nodes, which moved the IF at rest by up to -8.2 mV over 10 samples. The comparator's own threshold did not show it, and the calibration leaves it.
+     - serious
+     - The select gates have L = 0.8 um, which leaks 8 nA at fast_hot; the note on the comparator select leakage gives the trade.
+     - comp_rest_current and comp_rest_current_amplifier over 10 samples at every corner.
+   * - X2
+     - The first amplifier switched its tail gates, and their charge pulled VBN down by 128 mV when IFA_EN rose, collapsing the core's tails with it.
+     - minor
+     - The enable switches sit in the tails' drains and the tail gates stay on VBN in both modes; VBN now rises by about 33 mV at tt.
+     - ifamp_enable_settle; the amplifier bench's vbn_step_mv.
+   * - X3
+     - The compression bench ran every level after the first at trim code 0, because a second transient in one ngspice session finds the co-simulated logic there. It had done so since release 1, and in the amplifier mode it put the cascade's compression at 5.7 mV instead of 20.5 mV at tt.
+     - serious
+     - The bench resets the circuit before each level and fails unless every level held code 32; the note on the compression levels gives the figures before and after.
+     - ip1db, ip1db_amplifier and ip1db_cascade; a unit test for each wrong or garbled code record.

@@ -184,6 +184,16 @@ def test_unsettled_or_flat_step_fails():
         model.step_time_constant(time, numpy.full_like(time, 0.4), 1e-9, 100e-12)
 
 
+def test_settled_step_with_lo_ripple_passes_and_a_slow_drift_fails():
+    time, response = step_record(22e-9, 7.6e-3)
+    ripple = 0.01 * 7.6e-3 * numpy.sin(2 * math.pi * 2 * tone.LO_HZ * time)
+    time_constant, moved = model.step_time_constant(time, response + ripple, 1e-9, 100e-12)
+    assert time_constant == pytest.approx(22e-9, rel=2e-2)
+    drift = 0.1 * 7.6e-3 * time / time[-1]
+    with pytest.raises(model.BenchError):
+        model.step_time_constant(time, response + drift, 1e-9, 100e-12)
+
+
 def test_window_mean_weights_uneven_steps():
     time = numpy.array([0.0, 1.0, 1.5, 2.0, 4.0])
     signal = numpy.array([9.0, 1.0, 1.0, 3.0, 3.0])

@@ -1,15 +1,16 @@
 # hamix
 
-hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130 for the 433.92 MHz wake-up receiver of a microcontroller. It converts the RF, fed single-ended through a transformer balun, to a 2 MHz differential IF with a 431.92 MHz LO. Its transconductor pair runs in weak inversion with resistive degeneration, so the gain rests on the ratio of the load to the degeneration resistance. At power-up a calibration trims the IF offset with a 6-bit current DAC and a clocked comparator, in two successive-approximation passes with the comparator inputs swapped between them, and then stops the comparator clock and holds the code.
+hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130 for the 433.92 MHz wake-up receiver of a microcontroller. It converts the RF, fed single-ended through a transformer balun, to a 2 MHz differential IF with a 431.92 MHz LO. Its transconductor pair runs in weak inversion with resistive degeneration, so the gain rests on the ratio of the load to the degeneration resistance. At power-up a calibration trims the IF offset with a 6-bit current DAC and a clocked comparator, in two successive-approximation passes with the comparator inputs swapped between them, and then stops the comparator clock and holds the code. In the IF amplifier mode, set by IFA_EN, a degenerated amplifier raises the IF by about 11 dB onto IFAP/IFAN, and the comparator and the calibration move to its outputs, so that one calibration nulls the offset of the whole IF chain.
 
 ```
- RF --[balun, bench]--RFP/RFN--+                      +--IFP/IFN--> baseband (0.5 pF each)
+ RF --[balun, bench]--RFP/RFN--+                      +--IFP/IFN--> baseband (0.5 pF each, default mode)
             centre tap = VRFCM |                      |
  LOP/LON --[hamix_lonet]--LOGP/LOGN--[hamix_core]-----+----[hamix_trimdac] <-- TRIM[5:0]
                   ^ VLOCM            ^ VBN            |          ^ VBP VBPC
- IREF ---------[hamix_bias]----------+----------------+          |
-                                                      +--[hamix_comp] --COMPARE--> [hamix_cal]
-                                   COMPARE_CLOCK, SWAP, RST_N -----^   CLK RST_N CAL_EN -> CAL_DONE
+ IREF ---------[hamix_bias]----------+----------------+--[hamix_ifamp]--IFAP/IFAN--> baseband (amplifier mode)
+                                     +-- VBN ---------^       ^ IFA_EN      |
+                                                      +--[hamix_comp] <-----+  --COMPARE--> [hamix_cal]
+                         COMPARE_CLOCK, SWAP, IFA_EN, RST_N -------^   CLK RST_N CAL_EN IFA_EN -> CAL_DONE
 ```
 
 ## Results
@@ -87,12 +88,13 @@ In the run named under Results both configurations end SIGNOFF PASS. hamix_core 
 | hamix_core | spice/hamix_core.sp, layout/hamix_core.py | nfet_01v8 pair (W 40 um, L 0.5 um) on two long-channel tail sinks of 8 um fingers, 3.0 kOhm res_high_po degeneration (W 1.41 um) between the sources, nfet_01v8_lvt quad (W 10 um, L 0.6 um), 40 kOhm res_high_po loads in six 2.85 um segments each, dummies |
 | hamix_lonet | spice/hamix_lonet.sp | 1 pF MIM coupling capacitors, 100 kOhm bias resistors from VLOCM, 2 pF MIM decoupling of VLOCM |
 | hamix_trimdac | spice/hamix_trimdac.sp | six binary-weighted cascoded PMOS sources of 19.8 nA units, each steered to IFP or IFN by its bit through its own inverters |
-| hamix_comp | spice/hamix_comp.sp | four pfet_01v8_lvt input swap gates (W 4 um, L 0.35 um), NMOS-input StrongARM latch with a weak tail, NAND SR latch cleared by RST_N, output inverter |
-| hamix_cal | rtl/hamix_cal.sv | enable synchroniser, two six-bit SAR passes, mean code rounded half up, CAL_SAT, comparator clock gate |
+| hamix_comp | spice/hamix_comp.sp | input select of eight pfet_01v8_lvt gates, four on IFP/IFN (W 4 um, L 0.35 um) and four on IFAP/IFAN (W 4 um, L 0.8 um), decoded from SWAP and IFA_EN by NAND gates, NMOS-input StrongARM latch with a weak tail, NAND SR latch cleared by RST_N, output inverter |
+| hamix_ifamp | spice/hamix_ifamp.sp | nfet_01v8 pair (W 30 um, L 0.5 um) on two tail sinks copied from the core's tail finger on VBN, switched in their drains by IFA_EN, 2.5 kOhm res_high_po degeneration, 29 kOhm res_high_po loads, dummies |
+| hamix_cal | rtl/hamix_cal.sv | enable and mode synchronisers, two six-bit SAR passes, mean code rounded half up, CAL_SAT, CAL_DONE cleared on a mode change, the kit's latch clock gate for the comparator clock |
 | hamix | spice/hamix.sp | the top level, instances only, with the logic in d_cosim |
 | hamix_model | model/hamix_model.sv | real-number model of the mixer for Icarus, its parameters from block simulations at the corner |
 
-The datasheet is doc/datasheet.rst. The comparator, the trim DAC, the model, the logic bench and the logic's flow have reference pages of their own, doc/comparator.rst, doc/trimdac.rst, doc/model.rst, doc/logic.rst and doc/flow.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
+The datasheet is doc/datasheet.rst. The IF amplifier, the comparator, the trim DAC, the model, the logic bench and the logic's flow have reference pages of their own, doc/ifamp.rst, doc/comparator.rst, doc/trimdac.rst, doc/model.rst, doc/logic.rst and doc/flow.rst. The architecture reviews and their fixes are in doc/design_review.rst. Each design failure met on the way has a short note with its cause and fix in doc/notes/.
 
 ### Conversion gain
 
@@ -132,12 +134,14 @@ layout/hamix_core.py draws the core with klayout.db from the kit's layers into a
 | RFP, RFN | in | VRFCM + signal | transconductor gates, from the balun secondary |
 | VRFCM | out | about 0.87 V at tt | RF common mode for the balun centre tap, decoupled on chip by 1 pF |
 | LOP, LON | in | 400 mV peak differential | LO through 50 ohm per side, coupled on chip |
-| IFP, IFN | out | about VDD - 0.58 V | IF outputs, 0.5 pF each |
-| CLK | in | CMOS | 4 MHz calibration clock |
-| RST_N | in | CMOS | asynchronous reset, active low, which holds the code at mid-scale and the other outputs low while it is low and clears the comparator's latch |
+| IFP, IFN | out | about VDD - 0.58 V | mixer IF outputs, 0.5 pF each in the default mode; in the amplifier mode the amplifier's input and wiring only |
+| IFAP, IFAN | out | about VDD - 0.21 V with the amplifier on, VDD off | amplifier outputs, 0.5 pF each in the amplifier mode |
+| IFA_EN | in | CMOS | high for the IF amplifier mode: the amplifier runs and the comparator compares IFAP with IFAN |
+| CLK | in | CMOS | calibration clock, 3.2 to 4 MHz with each phase at least 125 ns |
+| RST_N | in | CMOS | asynchronous reset, active low, which sets the code to mid-scale and the other outputs low and clears the comparator's latch |
 | CAL_EN | in | CMOS | level whose rising edge starts a calibration |
-| CAL_DONE | out | CMOS | calibration finished and code held, falls two or three CLK periods after CAL_EN falls |
-| CAL_SAT | out | CMOS | a pass ended at code 0 or 63 |
+| CAL_DONE | out | CMOS | calibration finished in the present mode and code held, falls two or three CLK periods after CAL_EN falls or IFA_EN changes |
+| CAL_SAT | out | CMOS | a pass ended at code 0, 62 or 63 |
 | TRIM5 to TRIM0 | out | CMOS | trim code, for test |
 
 ## Calibration
@@ -152,20 +156,24 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
+In the amplifier mode the comparator compares IFAP with IFAN, so the calibration nulls the offset at the amplifier's outputs, and the offset after trim is judged there and referred to IFP/IFN. The cal bench measures the amplifier's DC gain in the same run: the change of IFAP - IFAN over the change of IFP - IFN between the settled ends of the search's first two code windows, mid-scale and then a quarter or three quarters of the span, 16 codes or about 25 mV apart at IFP/IFN, each averaged over the 40 ns before the next code step. The offset at IFAP/IFAN after calibration divided by that gain is the figure of offset_after_trim_amplifier. IFA_EN reaches the logic through its own synchroniser, and a change of it clears CAL_DONE, because the code of the other mode is stale. The controller calibrates again after every mode change: it waits for the amplifier to settle (at most 1 us from IFA_EN), drops CAL_EN once CAL_DONE is low, and raises it again.
+
 If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.59 uW with CLK left running at 4 MHz after calibration and 0.8 nW of leakage with CLK stopped (doc/flow.rst).
 
 ## Benches
 
 | bench | deck | what it runs | figures |
 |---|---|---|---|
-| gain | benches/gain.sp | whole circuit, code held at mid-scale, 1 mV peak differential at the gates, 1.5 us transient with the LO switching, tones fitted over the last 1 us by benches/tone.py | cg_db, lo_rejection_db, gate_mv, if_mv, trim_code, trim_code_changes, if_dc_mv, if_common_v, vrfcm_ripple_mv |
-| compression | benches/compression.sp | the gain transient at 1, 30, 60, 100, 150 and 220 mV at the gates | ip1db_mv, cg_small_db, quad_vds_min_mv, pair_vds_min_mv |
-| cal | benches/cal.sp | whole circuit with the logic co-simulated, RF quiet, LO running, CAL_EN at 0.35 us, 4.6 us | offset_before_mv, offset_after_mv and their signed values, cal_time_us, power_uw, trim_code, cal_sat |
-| noise | benches/noise.sp | .noise at 2 MHz on the leaf cells with the quad held at the LO peak | vn_dsb_nv, static_gain_db |
-| startup | benches/startup.sp | bias, core, LO network and trim DAC from a 1 us ramp of the supply and IREF, LO and RF quiet, 40 us | settle_us, tail_ua, dac_unit_na, end_error_pct |
+| gain | benches/gain.sp | whole circuit, code held at mid-scale, 1 mV peak differential at the gates, 1.5 us transient with the LO switching, tones fitted over the last 1 us by benches/tone.py; IFP - IFN in the default mode, IFAP - IFAN in the amplifier mode | cg_db, lo_rejection_db, gate_mv, if_mv, trim_code, trim_code_changes, if_dc_mv, if_common_v, vrfcm_ripple_mv |
+| compression | benches/compression.sp | the gain transient at 1, 30, 60, 100, 150 and 220 mV at the gates, and at 10 and 20 mV too in the amplifier mode, each level after a reset at code 32 | ip1db_mv, cg_small_db, quad_vds_min_mv, pair_vds_min_mv, and in the amplifier mode ip1db_cascade_mv and cg_cascade_small_db at IFAP/IFAN |
+| cal | benches/cal.sp | whole circuit with the logic co-simulated, RF quiet, LO running, CAL_EN at 0.35 us, 4.6 us, 60 ps step | offset_before_mv, offset_after_mv and their signed values at IFP/IFN, cal_time_us, power_uw, trim_code, cal_sat, and in the amplifier mode amplifier_gain, output_offset_after_mv and offset_referred_mv |
+| noise | benches/noise.sp | .noise at 2 MHz on the leaf cells with the quad held at the LO peak, at IFP/IFN or, in the amplifier mode, at IFAP/IFAN | vn_dsb_nv, static_gain_db |
+| startup | benches/startup.sp | bias, core, LO network, trim DAC and amplifier from a 1 us ramp of the supply and IREF, LO and RF quiet, 40 us; IFA_EN ramps with the supply in the amplifier mode | settle_us, tail_ua, dac_unit_na, amplifier_ua, end_error_pct |
+| ifamp | benches/ifamp.sp, benches/ifamp.py | the amplifier with the bias, fed by the core's loads at an input common mode of 0.93 or 1.48 V, 0.5 pF on each output: gain and noise at 2 MHz, a 2 mV step, tones to 140 mV, off current, and the enable from IFA_EN | gain_db, time_constant_ns, ip1db_mv, noise_nv, current_ua, off_current_na, enable_settle_ns, vbn_step_mv, input_offset_mv |
+| select | benches/select.sp | the comparator with INP/INN 30 mV high and INAP/INAN 40 mV low, three decisions in each state of IFA_EN and SWAP | select_errors |
 | bias | benches/bias.sp | operating point of the bias with the core, DAC and LO network as loads | tail_ua, dac_unit_na, bias_ua, vbn_v, vrfcm_v, vlocm_v, vbp_v, vbpc_v, if_cm_v |
 | core | benches/core.sp | core and LO network with the bias block, balun and LO, 1.5 us transient, probing nothing inside the core | cg_db, lo_rejection_db, gate_mv, if_mv |
-| comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, clocked at 4 MHz, a threshold search in each swap state and then 0.1 mV steps for timing | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, common_mode_v |
+| comp | benches/comp.sp | the comparator behind the core's loads and 0.5 pF, or in the amplifier mode behind the amplifier's loads, clocked at 4 MHz, a threshold search in each swap state, then 0.1 mV steps for timing, then the idle current from its selected inputs | offset_swap_low_mv, offset_swap_high_mv, swap_residual_mv, decision_ns, rest_current_na, common_mode_v |
 | trimdac | benches/trimdac.sp | bias and trim DAC into the core's loads, all 64 codes | step_mv, span_mv, step_error_lsb, inl_lsb |
 | model | benches/model.py, benches/model_blocks.sp, model/hamix_model_gain.sv | command bench: block simulations for the model's parameters, the model's gain in Icarus, and the gain transient beside it | every parameter, cg_db (model), transistor_cg_db, cg_error_db |
 | flow | flow/run.sh | hamix_cal through the stock OpenROAD flow on sky130hd, timed after routing at the slow and fast Liberty corners with a 5% derate, once and without the transistor corners | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2, power_uw, power_calibrated_uw |
