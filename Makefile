@@ -44,14 +44,14 @@ gds: $(GDS)
 $(GDS): layout/hamix_core.py
 	$(PYTHON_EXE) layout/hamix_core.py
 
-# datasheet plots from the gain, compression and cal benches at tt, the committed records and the GDS
+# datasheet plots from the gain, compression and cal benches at tt in the default mode, the committed records and the GDS
 PLOT_RUNS := build/plots
 
 plots: setup $(COSIM) $(GDS)
 	rm -rf $(PLOT_RUNS)
 	mkdir -p $(PLOT_RUNS)
 	for bench in gain compression cal; do \
-	  signoff sim signoff/hamix.toml $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench > $(PLOT_RUNS)/$$bench.log 2>&1 \
+	  signoff sim signoff/hamix.toml $$bench --corner tt --samples 0 --at ifa_en=0 --out $(PLOT_RUNS)/$$bench > $(PLOT_RUNS)/$$bench.log 2>&1 \
 	    || { tail -20 $(PLOT_RUNS)/$$bench.log; exit 1; }; \
 	done
 	$(PYTHON_EXE) doc/plots.py $(PLOT_RUNS) $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc
@@ -131,7 +131,8 @@ crossings: $(COSIM) $(GDS)
 flow:
 	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) flow/run.sh build/flow
 
-# the model's long records, outside CI, from the model bench's block simulations at tt
+# the model's long records, outside CI, from the model bench's block simulations at tt in the default mode
+# --at ifa_en=0 keeps out the amplifier mode, which a row's at would otherwise add at every temperature
 # A temperature whose run fails keeps a row of nan in its record and fails the target.
 MODEL_TEMPERATURES := -40 -25 -10 5 20 35 50 65 85
 comma := ,
@@ -162,7 +163,7 @@ model-intermodulation: setup $(COSIM) $(GDS)
 
 model-temperature: setup $(GDS)
 	mkdir -p build doc/records
-	signoff sim signoff/hamix.toml model --corner tt --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 3 \
+	signoff sim signoff/hamix.toml model --corner tt --at ifa_en=0 --at temp=$(subst $(space),$(comma),$(MODEL_TEMPERATURES)) -j 3 \
 	  --out build/model_temperature > build/model_temperature.log 2>&1; \
 	python3 benches/model_records.py temperature build/model_temperature/spec/model \
 	  doc/records/model_temperature.csv $(MODEL_TEMPERATURES)

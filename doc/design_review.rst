@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. V1 to V3 came later from the logic bench, its reset test and the corner crossings. The signed-off release 1 was reviewed by reading and short simulations, which gave W1 to W7 for the calibration logic, its flow and the model, and the release 2 plan was reviewed by reading and hand calculation, which gave U1 to U9. X1 to X3 came from building the amplifier mode. No limit of the specification was eased.
+The architecture was reviewed twice before design work, by reading and hand calculation against the specification. Each row below is a case that breaks the plan as first written, with the fix now in the design and the bench or run that covers it. The first review gave R1 to R10 and the second gave S1 and S2. The circuit as first built on transistors was reviewed once more by reading its netlists, benches and logic and by short simulations, which gave T1 to T7. V1 to V3 came later from the logic bench, its reset test and the corner crossings. The signed-off release 1 was reviewed by reading and short simulations, which gave W1 to W7 for the calibration logic, its flow and the model, and the release 2 plan was reviewed by reading and hand calculation, which gave U1 to U9. X1 to X4 came from building the amplifier mode. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The rows W1 to W7 repair release 1 and hold in both modes. W8 to W11 concern the
    * - W5
      - The model's tail capacitance was solved from a block RF run so that the model reproduced it. It ran against the corner (100 fF at slow_cold, 176 fF at fast_hot), rose 27% over temperature, and bought 0.5 to 0.7 dB of the reported 0.2 dB agreement.
      - serious
-     - The model's block bench measures the tail nodes' admittance directly with a differential probe, as it measures the quad nodes, and the model takes the pair's transconductance from the degenerated law with that capacitance. The bench prints the pair's measured RF transconductance beside the law's. The tail capacitance is now 166 fF at tt, 150 fF at slow_cold and 193 fF at fast_hot, and the model's error against the transistors 0.3 to 0.6 dB.
+     - The model's block bench measures the tail nodes' admittance directly with a differential probe, as it measures the quad nodes, and the model takes the pair's transconductance from the degenerated law with that capacitance. The bench prints the pair's measured RF transconductance beside the law's. The tail capacitance is now 166 fF at tt, 150 fF at slow_cold and 193 fF at fast_hot, and the model's error against the transistors 0.31 to 0.66 dB in the default mode and 0.35 to 0.73 dB in the amplifier mode.
      - model_cg_error at every corner; the model page.
    * - W6
      - The logic bench and the 1,000-calibration record ran on typed-in typical weights, 5% above CI's tt extraction, and on a comparator offset that flipped exactly with SWAP, so no swap residual and no corner entered, and the extracted parameters fed nothing.
@@ -170,7 +170,7 @@ The rows W1 to W7 repair release 1 and hold in both modes. W8 to W11 concern the
    * - W7
      - The temperature record ran block simulations as costly as the transistor transient and compared nothing; there was no two-tone record, and the planted model fault duplicated cg_corners.
      - minor
-     - ``make model-temperature`` runs the model bench at nine temperatures from -40 to 85 C at tt with its error against the transistors (0.43 to 0.55 dB). ``make model-intermodulation`` gives two tones 1 MHz apart on the model, with the transistors beside it at one level (IIP3 320.6 mV on the model, 345.1 mV on the transistors). The fault model_pair_factor_dropped drops the transconductor's factor of 2 in the model alone.
+     - ``make model-temperature`` runs the model bench at nine temperatures from -40 to 85 C at tt with its error against the transistors (0.43 to 0.55 dB). ``make model-intermodulation`` gives two tones 1 MHz apart on the model, with the transistors beside it at one level (IIP3 320.7 mV on the model, 346.4 mV on the transistors). The fault model_pair_factor_dropped drops the transconductor's factor of 2 in the model alone.
      - records in doc/records; the fault, caught by model_cg_error.
    * - U1
      - The first draft put the amplifier mode at 100 uW, and lowered the compression and offset limits.
@@ -232,3 +232,8 @@ The rows W1 to W7 repair release 1 and hold in both modes. W8 to W11 concern the
      - serious
      - The bench resets the circuit before each level and fails unless every level held code 32; the note on the compression levels gives the figures before and after.
      - ip1db, ip1db_amplifier and ip1db_cascade; a unit test for each wrong or garbled code record.
+   * - X4
+     - In the amplifier mode the transistors draw 88.97 uW at tt after calibration, and the logic adds 8.42 uW if CLK runs on after CAL_DONE, 97.4 uW in all against the specification's 90 uW. In the default mode the same clock leaves 71.1 uW.
+     - minor
+     - CLK stops after CAL_DONE in the amplifier mode, an operating condition in the port table and the calibration section; the code is held in flops that need no clock, and the logic then leaks 0.8 nW at tt. Gating the logic's own clock after calibration was not taken, because the synchronisers must see the next CAL_EN or IFA_EN change.
+     - power_amplifier (transistors); the logic bench's stopped-clock case; the flow bench's leakage.

@@ -95,7 +95,9 @@ Model parameters
 
 The model runs with the model bench's trim weights, IF pole and decision time at tt, slow_cold and fast_hot, read from doc/records/model_parameters.csv, and the comparator offsets and swap residuals come from the comparator bench's thresholds with mismatch in doc/records/comparator_thresholds.csv. run.py passes each corner's parameters to the testbenches as macros, so a missing or unreadable record stops the bench.
 
-.. list-table::
+The model record holds one row for each corner in each mode, marked default or amplifier in its mode column, because the mixer's own parameters differ between the modes. The amplifier's seven columns are empty in the default mode's rows. records.py takes the default mode from the model bench's run folder of each corner and the amplifier mode from the folder of its ifa_en = 1 run, and refuses a missing folder or parameter, a run without the amplifier's parameters in place of the amplifier mode's and a run with them in place of the default mode's.
+
+.. list-table:: Default mode
    :header-rows: 1
 
    * - corner
@@ -105,21 +107,61 @@ The model runs with the model bench's trim weights, IF pole and decision time at
      - worst swap residual, 10 samples
    * - tt
      - 1.507 mV
-     - 24.2 ns
+     - 25.9 ns
      - 4.99 ns
-     - 0.034 mV
+     - 0.039 mV
    * - slow_cold
-     - 1.629 mV
-     - 26.0 ns
+     - 1.628 mV
+     - 27.9 ns
      - 8.60 ns
-     - 0.137 mV
+     - 0.136 mV
    * - fast_hot
-     - 1.353 mV
-     - 21.4 ns
+     - 1.352 mV
+     - 23.0 ns
      - 3.63 ns
-     - 0.022 mV
+     - 0.027 mV
 
-The model's filter step is 5 ns, because RF is quiet and the LO need not be simulated. A comparator offset c with a swap residual r puts the thresholds at c + r with SWAP low and at -c + r with SWAP high. The clock runs at 4 MHz. The pairs of the mode-change case also model the amplifier mode with the targets of the architecture's section on the IF amplifier, since the amplifier is not characterised yet: a gain of 3.35 (10.5 dB) on the IF and on every weight, an output time constant of 22 ns, and an input offset of its own. In that mode the IF is read at IFAP/IFAN, and the pair takes the decision of the amplifier mode's comparator while IFA_EN is high.
+The IF poles include the amplifier's input, which sits on IFP/IFN in both modes. In the amplifier mode the 0.5 pF loads move from IFP/IFN to IFAP/IFAN, so the IF pole shortens, and the comparator compares IFAP with IFAN, so its decision time changes. The amplifier's gain is the slope of its law at zero input, gm RL / (1 + (gm + gmb) Rdeg / 2), and its output pole is its load times its capacitance. Its offset is at its output.
+
+.. list-table:: Amplifier mode
+   :header-rows: 1
+
+   * - corner
+     - unit step (bit 0) at IFP/IFN
+     - IF pole
+     - amplifier gain
+     - unit step at IFAP/IFAN
+     - output pole
+     - output offset
+     - decision time
+   * - tt
+     - 1.508 mV
+     - 8.40 ns
+     - 3.778 (11.5 dB)
+     - 5.695 mV
+     - 17.7 ns
+     - -0.004 mV
+     - 4.67 ns
+   * - slow_cold
+     - 1.628 mV
+     - 9.12 ns
+     - 4.353 (12.8 dB)
+     - 7.087 mV
+     - 19.5 ns
+     - -0.005 mV
+     - 6.06 ns
+   * - fast_hot
+     - 1.352 mV
+     - 7.18 ns
+     - 3.235 (10.2 dB)
+     - 4.375 mV
+     - 15.5 ns
+     - -0.003 mV
+     - 3.75 ns
+
+The model's filter step is 5 ns, because RF is quiet and the LO need not be simulated. A comparator offset c with a swap residual r puts the thresholds at c + r with SWAP low and at -c + r with SWAP high. The clock runs at 4 MHz.
+
+The pairs of the mode-change case also model the amplifier mode, with a second model that carries the amplifier mode's row of the record: the mixer's trim weights, IF pole and decision time of that mode, and the amplifier's law, load and capacitance. That model's amplifier stays enabled, and its comparator reads IFAP/IFAN. The pair takes that comparator's decision while IFA_EN is high, and the default-mode model's decision while it is low. The amplifier is enabled throughout so that a calibration judged just after IFA_EN falls is judged on the IF of the mode it ran in, not on an amplifier output decaying towards zero. The amplifier's measured offset of a few microvolts would leave both modes at the same code, so the case gives the amplifier an output offset of 10 mV (2.6 mV at its input at tt), and the modes end at codes 38 and 36. Every other pair runs the default-mode model alone, because the second model doubles the run time. The mode-change case runs at tt only, like every case but the sweep, so the amplifier mode is not run at slow_cold or fast_hot.
 
 Checks
 ^^^^^^
@@ -150,7 +192,9 @@ The checker (class calibration_check in benches/logic/logic_bench.sv) keeps its 
    * - outcome
      - the case's own expectations (codes against a reference pair, counts of calibrations and CAL_DONE edges)
 
-A search that saw a mode change, in the synchronised mode or in any decision it sampled, has a stale code by design, and only its CAL_DONE is checked. Each pass ends less than one step below its crossing, so the mean rounded half up lies between one step below and half a step above the middle of the two crossings, which is the swap residual r. The bound widens this by twice the DAC's end-point non-linearity and by the settling of the largest code jump (the return to mid-scale) over half a period less one filter step. Relative to r the IF must lie within -1.848 to +1.094 mV at tt, -2.146 to +1.332 mV at slow_cold and -1.514 to +0.838 mV at fast_hot. A mean rounded down would reach about one and a half steps.
+A search that saw a mode change, in the synchronised mode or in any decision it sampled, has a stale code by design, and only its CAL_DONE is checked. Each pass ends less than one step below its crossing, so the mean rounded half up lies between one step below and half a step above the middle of the two crossings, which is the swap residual r. The bound widens this by twice the DAC's end-point non-linearity and by the settling of the largest code jump (the return to mid-scale) over half a period less one filter step. Relative to r the IF must lie within -1.979 to +1.226 mV at tt, -2.334 to +1.520 mV at slow_cold and -1.587 to +0.911 mV at fast_hot. A mean rounded down would reach about one and a half steps.
+
+In the amplifier mode the checker judges IFAP/IFAN. It takes the amplifier as linear with its gain from the table above. That is the steepest slope of the law, so the checker's steps and settling are at least as large as the model's. The weights at IFAP/IFAN are that gain times the amplifier mode's weights. The code step reaches IFAP/IFAN through the mixer's IF pole and then the amplifier's output pole, so the settling term is that of both poles in cascade. After 120 ns this leaves about twice what the output pole alone would (0.390 mV against 0.205 mV at tt). Relative to r, IFAP/IFAN must lie within -6.088 to +3.240 mV at tt. By the same formula the bound would be -7.989 to +4.446 mV at slow_cold and -4.548 to +2.361 mV at fast_hot, where the bench does not run the amplifier mode.
 
 Running the bench
 ^^^^^^^^^^^^^^^^^
@@ -172,7 +216,7 @@ The script exits non-zero, printing no figure, when Icarus is missing, a record 
 Cases
 ^^^^^
 
-Results from ``signoff sim signoff/hamix.toml logic``, which took 5.1 min of CPU. Every case but the sweep runs at tt. The residual column gives the IF less the swap residual after each judged calibration without CAL_SAT.
+Results from ``signoff sim signoff/hamix.toml logic``, which took 3.9 min of CPU. Every case but the sweep runs at tt. The residual column gives the IF less the swap residual after each judged calibration without CAL_SAT.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +228,7 @@ Results from ``signoff sim signoff/hamix.toml logic``, which took 5.1 min of CPU
    * - precharge
      - two held calibrations (3.7 mV with a 5 mV comparator offset, -21.3 mV with -10 mV)
      - 13 comparator clock pulses each
-     - pass, 1130 checks, -0.821 to -0.198 mV
+     - pass, 1130 checks, -0.820 to -0.203 mV
    * - enable_short
      - CAL_EN pulses of 100 ns and 240 ns between two edges, and of 100 ns and 10 ns across one
      - a pulse no edge samples changes nothing; a sampled one runs a search to its end with CAL_DONE low
@@ -214,9 +258,9 @@ Results from ``signoff sim signoff/hamix.toml logic``, which took 5.1 min of CPU
      - the code of a pair whose LO runs throughout
      - pass, 5648 checks
    * - mode_change
-     - IFA_EN changed after CAL_DONE in either direction; changed 0, 1, 6, 13, 14 and 15 periods after CAL_EN rose; changed and returned within one search; two reference pairs in one mode each
+     - IFA_EN changed after CAL_DONE in either direction; changed 0, 1, 6, 13, 14 and 15 periods after CAL_EN rose; changed and returned within one search; two reference pairs in one mode each; mixer offset -9.7 mV, comparator offset -4 mV, amplifier output offset 10 mV
      - CAL_DONE low at the third edge after a change that follows CAL_DONE, code held and no search; CAL_DONE at the end high only for the change that came with CAL_EN, with one rise for changes at 14 and 15 periods; a recalibration after a change in either direction and after a change during a search gives the code of the reference pair in the new mode
-     - pass, 6577 checks
+     - pass, 6577 checks; default mode -0.659 mV at IFP/IFN (code 38), amplifier mode -3.860 mV at IFAP/IFAN (code 36)
    * - clock_stopped
      - CLK stopped high in one pair and low in the other for 100 us after CAL_DONE, then restarted
      - outputs unchanged over the stop, CAL_DONE low within 3 periods of CAL_EN, the same code from a second calibration
@@ -224,7 +268,7 @@ Results from ``signoff sim signoff/hamix.toml logic``, which took 5.1 min of CPU
    * - sweep, at each corner
      - mixer offsets from -48 to +48 mV in 0.25 mV steps against comparator offsets of 0, +/-5, +/-10 and +/-15 mV, once without and once with the corner's worst swap residual of either sign (5390 calibrations at each corner, CAL_EN at 48 phases)
      - CAL_SAT where a pass ends within a step of an end, the residual bound everywhere else
-     - pass at every corner; tt 1308474 checks, 1212 with CAL_SAT, -1.622 to +0.667 mV; slow_cold 1308864 checks, 810 with CAL_SAT, -1.820 to +0.595 mV; fast_hot 1307998 checks, 1730 with CAL_SAT, -1.359 to +0.539 mV; 3760 to 3995 ns
+     - pass at every corner; tt 1308453 checks, 1212 with CAL_SAT, -1.656 to +0.659 mV; slow_cold 1308827 checks, 810 with CAL_SAT, -1.808 to +0.601 mV; fast_hot 1307984 checks, 1730 with CAL_SAT, -1.359 to +0.540 mV; 3760 to 3995 ns
 
 An enable dropped before CAL_DONE does not stop the search, which runs to its end and loads its code. The logic acts on CAL_EN two edges after it samples it, so an enable still sampled high at edge 14 lets CAL_DONE rise at edge 16 for one or two periods.
 
@@ -271,7 +315,7 @@ The cal bench at tt, run with ``signoff sim signoff/hamix.toml cal --corner tt``
 Model calibration record
 ------------------------
 
-``make model-calibration`` calibrates 1,000 pairs on the model and hamix_cal at each of tt, slow_cold and fast_hot, with the corner's parameters from the model record. The mixer offsets are drawn with seed 2026, a stream for each corner, with the sigma of the offset before trim over that corner's samples of the mismatch record (6.79, 6.97 and 6.07 mV). The comparator's two thresholds are drawn together from a normal distribution with the mean and covariance of the corner's 10 samples in the comparator record, which gives each sample its offset c and its swap residual r. benches/logic/calibration_record.py writes each sample's offsets, residual, final code, IF after calibration and CAL_SAT to doc/records/model_calibration.csv, a generated file.
+``make model-calibration`` calibrates 1,000 pairs on the model and hamix_cal at each of tt, slow_cold and fast_hot, in the default mode, with the corner's default-mode parameters from the model record. The mixer offsets are drawn with seed 2026, a stream for each corner, with the sigma of the offset before trim over that corner's samples of the mismatch record (6.79, 6.97 and 6.07 mV). The comparator's two thresholds are drawn together from a normal distribution with the mean and covariance of the corner's 10 samples in the comparator record, which gives each sample its offset c and its swap residual r. benches/logic/calibration_record.py writes each sample's offsets, residual, final code, IF after calibration and CAL_SAT to doc/records/model_calibration.csv, a generated file.
 
 .. list-table::
    :header-rows: 1
@@ -285,27 +329,27 @@ Model calibration record
      - -21.6 to +24.0 mV, 7.12 mV sigma
      - -18.8 to +22.3 mV, 6.23 mV sigma
    * - drawn comparator offsets
-     - -18.2 to +14.6 mV, 5.07 mV sigma
-     - -19.2 to +13.9 mV, 5.06 mV sigma
-     - -18.9 to +17.4 mV, 5.13 mV sigma
+     - -9.8 to +8.4 mV, 2.81 mV sigma
+     - -9.8 to +7.7 mV, 2.68 mV sigma
+     - -11.4 to +10.9 mV, 3.15 mV sigma
    * - drawn swap residuals
-     - -0.065 to +0.062 mV
-     - -0.276 to +0.240 mV
-     - -0.048 to +0.061 mV
+     - -0.097 to +0.088 mV
+     - -0.419 to +0.336 mV
+     - -0.063 to +0.077 mV
    * - worst IF after calibration
-     - -1.500 mV (sample 978)
-     - -1.671 mV (sample 876)
-     - -1.304 mV (sample 948)
+     - -1.504 mV (sample 922)
+     - -1.737 mV (sample 916)
+     - -1.336 mV (sample 474)
    * - IF after calibration
-     - -0.37 mV mean, 0.49 mV sigma
-     - -0.44 mV mean, 0.53 mV sigma
-     - -0.32 mV mean, 0.43 mV sigma
+     - -0.36 mV mean, 0.50 mV sigma
+     - -0.42 mV mean, 0.53 mV sigma
+     - -0.36 mV mean, 0.44 mV sigma
    * - CAL_SAT set
      - 0 samples
      - 0 samples
      - 0 samples
    * - final codes
-     - 17 to 49
+     - 17 to 48
      - 17 to 45
      - 15 to 46
    * - failed checker checks
@@ -313,7 +357,7 @@ Model calibration record
      - 0
      - 0
 
-The run took 51 s of CPU. The mean code lies between one step below and half a step above the middle of the two crossings, so the IF after calibration averages about a quarter step below zero. The drawn residuals at slow_cold reach twice the worst of the 10 measured ones, because the draw follows a fitted normal distribution.
+The figures come from ``make model-calibration`` on the model record with both modes and the comparator record as they stand, and the run took 44 s of CPU. The mean code lies between one step below and half a step above the middle of the two crossings, so the IF after calibration averages about a quarter step below zero. The drawn residuals at slow_cold reach three times the worst of the 10 measured ones, because the draw follows a fitted normal distribution.
 
 Records
 -------
@@ -326,7 +370,7 @@ Records
      - runs
    * - doc/records/model_parameters.csv
      - ``make model-parameters``
-     - ``signoff sim signoff/hamix.toml model --corner tt,slow_cold,fast_hot``, about 3.5 CPU-minutes, then benches/logic/records.py
+     - ``signoff sim signoff/hamix.toml model --corner tt,slow_cold,fast_hot``, which runs the model bench in the default mode and, for its ifa_en = 1 row, in the amplifier mode, about 7.5 CPU-minutes, then benches/logic/records.py
    * - doc/records/comparator_thresholds.csv
      - ``make comparator-thresholds``
      - ``signoff sim signoff/hamix.toml comp --corner tt,slow_cold,fast_hot --samples 10``, about 6.4 CPU-minutes, then benches/logic/records.py

@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-model/hamix_model.sv is a real-number SystemVerilog model of the mixer for Icarus (``iverilog -g2012``). It follows the signal through the same blocks as the circuit: the degenerated transconductor, the quad source nodes, the switching quad, the loads with the IF pole, the trim DAC with the offset at code 32, and the comparator. Every parameter comes from a block simulation of its own at the corner, made by the model bench, and none is taken from the whole-circuit gain transient that the model is compared with. The logic bench runs the calibration logic around the same module.
+model/hamix_model.sv is a real-number SystemVerilog model of the mixer for Icarus (``iverilog -g2012``). It follows the signal through the same blocks as the circuit: the degenerated transconductor, the quad source nodes, the switching quad, the loads with the IF pole, the trim DAC with the offset at code 32, the IF amplifier and the comparator. Every parameter comes from a block simulation of its own at the corner, made by the model bench, and none is taken from the whole-circuit gain transient that the model is compared with. The logic bench runs the calibration logic around the same module.
 
 Design
 ------
@@ -54,10 +54,22 @@ Trim DAC and offset
 
 The static part is the IF offset at code 32 (``offset_switched_mv`` while ``lo_running`` is high, ``offset_static_mv`` while it is low) plus the shift of each bit from code 32: bits 0 to 4 add their weight when set, and bit 5 subtracts its weight when clear.
 
+IF amplifier
+~~~~~~~~~~~~
+
+With ``ifa_en`` high the IF drives the IF amplifier, a degenerated pair with loads RL2. The model puts no capacitance on its sources, so the pair's share xa follows the transconductor's DC law at the IF, and the output moves toward its target through the pole of RL2 and the output capacitance C2:
+
+.. code-block:: text
+
+   vif = (2 Ia / gma) atanh(xa) + (1 + gmba / gma) Ia Rdeg2 xa
+   target = 2 Ia RL2 xa + offset,   pole at 1 / (2 pi RL2 C2)
+
+Ia is ``amplifier_current_ua``. The slope at xa = 0 is gma RL2 / (1 + (gma + gmba) Rdeg2 / 2), and the output saturates as xa approaches 1. The offset, ``amplifier_offset_mv``, is the amplifier's own and adds at the output; the IF offset reaches the output through the law. With ``ifa_en`` low the tails are cut, both outputs sit at VDD, and ``ifa_v`` is 0.
+
 Comparator
 ~~~~~~~~~~
 
-On each rising edge of ``compare_clock`` the comparator decides after ``decision_ns``. With ``swap`` low its output is high when the IF is above ``threshold_swap_low_mv``, and with ``swap`` high when the IF is below ``threshold_swap_high_mv``. RST_N low clears it to low. It starts unknown.
+On each rising edge of ``compare_clock`` the comparator decides after ``decision_ns`` on its input, which is ``ifa_v`` while ``ifa_en`` is high and ``if_v`` while it is low, as the circuit's select follows IFA_EN. With ``swap`` low its output is high when the input is above ``threshold_swap_low_mv``, and with ``swap`` high when the input is below ``threshold_swap_high_mv``. RST_N low clears it to low. It starts unknown.
 
 Ports
 -----
@@ -81,6 +93,10 @@ Ports
      - in
      - logic
      - selects the offset with the quad switching or static
+   * - ifa_en
+     - in
+     - logic
+     - amplifier mode: the IF amplifier runs and the comparator reads ifa_v
    * - trim[5:0]
      - in
      - logic
@@ -93,6 +109,10 @@ Ports
      - out
      - real, V
      - differential IF
+   * - ifa_v
+     - out
+     - real, V
+     - differential IF amplifier output, 0 with ifa_en low
    * - compare
      - out
      - logic
@@ -101,7 +121,7 @@ Ports
 Parameters
 ----------
 
-Each parameter below is measured by ``benches/model.py`` at the corner (see Testbench). The blocks deck, benches/model_blocks.sp, holds the bias, the core from its extraction, the LO network, the trim DAC at code 32, the idle comparator, the 0.5 pF baseband loads, the bench balun and the 50 ohm LO, as the gain bench holds them, with the RF quiet and the LO static unless a run says otherwise.
+Each parameter below is measured by ``benches/model.py`` at the corner (see Testbench). The blocks deck, benches/model_blocks.sp, holds the bias, the core from its extraction, the LO network, the trim DAC at code 32, the idle comparator, the IF amplifier, the 0.5 pF baseband loads, the bench balun and the 50 ohm LO, as the gain bench holds them, with the RF quiet and the LO static unless a run says otherwise. In the amplifier mode it raises IFA_EN and moves the baseband loads from IFP/IFN to IFAP/IFAN. Differential current probes into quadp/quadn, tailp/tailn, IFP/IFN and IFAP/IFAN stay idle until a run sets them.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +145,7 @@ Each parameter below is measured by ``benches/model.py`` at the corner (see Test
    * - tail_capacitance_ff
      - fF
      - capacitance on each transconductor source node, as it acts at the RF
-     - 12 ns transient with 1.6 mV of RF at the balun: the pair's transconductance at 433.92 MHz is the quad source nodes' voltage times their admittance, and Ctail is the value at which Gm(f) gives it
+     - 12 ns transient with the gates held by the balun: a differential sine of 200 nA at 433.92 MHz into tailp and tailn, admittance fitted over the last 8 ns, as for the quad source nodes
    * - quad_gm_us, quad_gmb_us
      - uS
      - gm and gmb of each quad device at the LO crossing
@@ -137,7 +157,7 @@ Each parameter below is measured by ``benches/model.py`` at the corner (see Test
    * - load_kohm
      - kOhm
      - load on each IF node with the LO switching
-     - two 201 ns transients with the LO running, with and without a differential step of 100 nA into IFP and IFN; the settled difference
+     - two 201 ns transients with the LO running, with and without a differential step of 100 nA into IFP and IFN; the settled difference over twice the step
    * - if_capacitance_ff
      - fF
      - capacitance on each IF node
@@ -158,10 +178,34 @@ Each parameter below is measured by ``benches/model.py`` at the corner (see Test
      - mV
      - IF shift from code 0 to code 32
      - DC run at code 0, scaled in the same way
+   * - amplifier_current_ua
+     - uA
+     - drain current of each IF amplifier pair device
+     - operating point in the amplifier mode, the fingers found in hamix_ifamp by their gate on an input and drain on an output and summed, mean of both sides
+   * - amplifier_gm_us, amplifier_gmb_us
+     - uS
+     - gm and gmb of each IF amplifier pair device
+     - the same operating point
+   * - amplifier_degeneration_kohm
+     - kOhm
+     - Rdeg2
+     - DC: a copy of the netlist's resistor between the pair's two source nodes, at their mean voltage with 10 mV across it
+   * - amplifier_load_kohm
+     - kOhm
+     - load on each amplifier output
+     - 201 ns transient with the LO static and a differential step of 100 nA into IFAP and IFAN; the settled step over twice the current
+   * - amplifier_capacitance_ff
+     - fF
+     - capacitance on each amplifier output, the baseband load included
+     - the same step: its time constant over amplifier_load_kohm
+   * - amplifier_offset_mv
+     - mV
+     - the amplifier's own output offset
+     - the operating point: the output less the law's output for the IF there
    * - threshold_swap_low_mv, threshold_swap_high_mv
      - mV
      - comparator thresholds with SWAP low and high
-     - the comparator bench, benches/comp.sp, run unchanged: a binary search of 12 trials in each state
+     - the comparator bench, benches/comp.sp, run unchanged in the run's mode: a binary search of 12 trials in each state
    * - decision_ns
      - ns
      - comparator decision time
@@ -171,7 +215,11 @@ Each parameter below is measured by ``benches/model.py`` at the corner (see Test
      - filter step
      - not measured, 20 ps
 
-The LO amplitude at the quad gates, ``lo_amplitude_mv``, is the stimulus of the model's gain run, fitted at 431.92 MHz over the last 20 ns of the transient without the step. The bench also prints quad_current_ua, pair_rf_transconductance_us, pair_dc_transconductance_us (Gm from the DC law), quad_source_conductance_us (the real part of the node's admittance), if_time_constant_ns and static_load_kohm, to show how each parameter was reached.
+The LO amplitude at the quad gates, ``lo_amplitude_mv``, is the stimulus of the model's gain run, fitted at 431.92 MHz over the last 20 ns of the transient without the step. The amplifier's parameters are measured in the amplifier mode alone, and the bench writes them only there. The bench also prints quad_current_ua, pair_dc_transconductance_us (Gm from the DC law), tail_conductance_us and quad_source_conductance_us (the real parts of the nodes' admittances), if_time_constant_ns and static_load_kohm, to show how each parameter was reached.
+
+Two more figures check the transconductor's law at the RF outside the model. pair_rf_transconductance_us is measured in a 12 ns transient with 1.6 mV of RF at the balun: the quad source nodes' voltage times their admittance, over the gate voltage, at 433.92 MHz. pair_rf_transconductance_law_us is Gm(f) of the transconductor at the same frequency with the measured gm, gmb, Rdeg and Ctail.
+
+A step is measured only from a settled record: the mean over the record's last 5% must lie within 0.3% of the step of the mean over the 5% before it, or the bench stops. Means over windows leave out the LO ripple that remains in the IF step, which is the difference of two runs with the LO switching. The time constant is the area between the step and its final value, less the step's start and half its rise.
 
 The trim weights are scaled because the quad loads the IF nodes near its crossings only (see the note on the model load). The DAC's cascoded sources deliver the same current into either load, so the DC weights scale exactly with the load. The weights are therefore those of a calibration, which runs with the LO switching, and read about 9% high with ``lo_running`` low.
 
@@ -180,13 +228,15 @@ Testbench
 
 The model bench is a command bench in signoff/hamix.toml (``model``, running ``python3 benches/model.py bench``). At each corner it works in the run folder with the corner's header and netlist, in which the core comes from its Magic extraction and the other blocks are schematics. It
 
-1. writes the core with quadp, quadn, tailp and tailn brought out as ports (hamix_core_probe, the netlist's own devices unchanged) and the copy of the degeneration resistor, then runs the blocks deck, the comparator bench and the fits above;
+1. writes the core with quadp, quadn, tailp and tailn brought out as ports (hamix_core_probe, the netlist's own devices unchanged) and copies of the core's and the amplifier's degeneration resistors, then runs the blocks deck, the comparator bench and the fits above;
 2. writes model_parameters.txt and prints each parameter as a figure (model.pair_gm_us and so on);
 3. runs the model in Icarus (model/hamix_model_gain.sv) with 1 mV peak at the gates at 433.92 MHz and the measured LO at 431.92 MHz for 1.5 us, and fits the IF tone over the last 1 us with benches/tone.py, which gives cg_db;
 4. runs benches/gain.sp itself, with the corner's header and netlist in place of its includes, and fits it the same way, which gives transistor_cg_db; the run must hold code 32;
 5. prints cg_error_db, the magnitude of the difference, and writes model_figures.txt.
 
-Any ngspice error, a log line that reports one, a missing record or figure, or a fit that fails stops the bench with a non-zero exit. A second command bench, ``model_blocks``, runs steps 1 to 3 alone for the long records. It lies in a configuration of its own, model/hamix_records.toml, which includes the sign-off configuration, so that CI does not run it.
+A row with ``at = {ifa_en = 1}`` runs the bench in the amplifier mode. signoff then sets SIGNOFF_IFA_EN=1 and the ifa_en parameter in the corner's header, which the blocks deck, the comparator bench and the gain bench take in place of their own. The bench measures the amplifier's parameters as well, runs the model with ifa_en high and fits ifa_v, and the gain bench records IFAP/IFAN, so both gains are to IFAP/IFAN.
+
+Any ngspice error, a log line that reports one, a missing record or figure, a fit that fails, a step that has not settled, or a current, capacitance or step of the wrong sign stops the bench with a non-zero exit. A second command bench, ``model_blocks``, runs steps 1 to 3 alone for the long records. It lies in a configuration of its own, model/hamix_records.toml, which includes the sign-off configuration, so that CI does not run it.
 
 .. list-table::
    :header-rows: 1
@@ -196,10 +246,10 @@ Any ngspice error, a log line that reports one, a missing record or figure, or a
      - meaning
    * - cg_db
      - model
-     - the model's conversion gain at 1 mV peak differential at the gates
+     - the model's conversion gain at 1 mV peak differential at the gates, to IFP/IFN or, in the amplifier mode, to IFAP/IFAN
    * - transistor_cg_db
      - extracted core with the other blocks as schematics
-     - the gain bench's conversion gain
+     - the gain bench's conversion gain to the same outputs
    * - cg_error_db
      - both
      - magnitude of their difference
@@ -207,14 +257,14 @@ Any ngspice error, a log line that reports one, a missing record or figure, or a
      - as above
      - fitted gate and IF tones
 
-The bench takes about 70 to 85 s of CPU time at each corner, of which the gain transient takes about 37 s.
+By the times of its files in the sign-off run, the bench took about 80 s at each corner in the default mode and 86 to 93 s in the amplifier mode, of which the gain transient took about 30 s.
 
 Results
 -------
 
-From the model bench in the clean-clone CI run on commit 983a385 (``signoff run signoff/hamix.toml``), without mismatch. The single-bench runs made while the bench was built, before the trim DAC's unit current was raised by 1.2%, gave the same gains and every parameter but the offsets and trim weights. cg_db comes from the model, transistor_cg_db from the gain transient with the extracted core, and every parameter from the block simulations with the extracted core and the schematics of the other blocks.
+From the model bench in the clean-clone sign-off run named in the README's results (``signoff run signoff/hamix.toml``), without mismatch. In the amplifier mode at slow_cold that run stopped at the former settling test of the IF step, which judged the spread of the record's last 5% and so counted the LO ripple left in it as drift. That column comes from ``signoff sim signoff/hamix.toml model --corner slow_cold --at ifa_en=1`` on the same sources with the present test. The test only accepts or refuses a record, so the default mode's figures do not move with it. cg_db comes from the model, transistor_cg_db from the gain transient with the extracted core and the other blocks as schematics, and every parameter from the block simulations on the same netlist.
 
-.. list-table::
+.. list-table:: Default mode
    :header-rows: 1
 
    * - figure
@@ -224,19 +274,19 @@ From the model bench in the clean-clone CI run on commit 983a385 (``signoff run 
      - fast_hot
    * - model conversion gain
      - dB
-     - 12.76
-     - 13.90
-     - 11.42
+     - 13.01
+     - 14.32
+     - 11.48
    * - transistor conversion gain
      - dB
-     - 12.56
-     - 13.73
-     - 11.21
+     - 12.50
+     - 13.66
+     - 11.17
    * - error
      - dB
-     - 0.20
-     - 0.17
-     - 0.20
+     - 0.51
+     - 0.66
+     - 0.31
    * - pair_current_ua
      - uA
      - 15.10
@@ -259,9 +309,9 @@ From the model bench in the clean-clone CI run on commit 983a385 (``signoff run 
      - 2.658
    * - tail_capacitance_ff
      - fF
-     - 128.4
-     - 100.6
-     - 175.7
+     - 166.1
+     - 149.7
+     - 192.9
    * - quad_gm_us
      - uS
      - 154.8
@@ -279,19 +329,19 @@ From the model bench in the clean-clone CI run on commit 983a385 (``signoff run 
      - 71.1
    * - load_kohm
      - kOhm
-     - 38.06
-     - 41.23
-     - 33.99
+     - 38.05
+     - 41.22
+     - 33.97
    * - if_capacitance_ff
      - fF
-     - 636
-     - 631
-     - 631
+     - 681
+     - 676
+     - 677
    * - offset_switched_mv
      - mV
      - 0.575
-     - 0.608
-     - 0.527
+     - 0.609
+     - 0.526
    * - offset_static_mv
      - mV
      - 0.690
@@ -300,33 +350,33 @@ From the model bench in the clean-clone CI run on commit 983a385 (``signoff run 
    * - trim_weight_0_mv
      - mV
      - 1.507
-     - 1.629
-     - 1.353
+     - 1.628
+     - 1.352
    * - trim_weight_1_mv
      - mV
-     - 3.015
-     - 3.257
-     - 2.705
+     - 3.014
+     - 3.256
+     - 2.704
    * - trim_weight_2_mv
      - mV
-     - 6.029
-     - 6.514
-     - 5.410
+     - 6.028
+     - 6.512
+     - 5.408
    * - trim_weight_3_mv
      - mV
-     - 12.058
-     - 13.028
-     - 10.821
+     - 12.055
+     - 13.023
+     - 10.816
    * - trim_weight_4_mv
      - mV
-     - 24.116
-     - 26.056
-     - 21.641
+     - 24.110
+     - 26.046
+     - 21.632
    * - trim_weight_5_mv
      - mV
-     - 48.231
-     - 52.111
-     - 43.282
+     - 48.220
+     - 52.091
+     - 43.264
    * - threshold_swap_low_mv
      - mV
      - -0.0079
@@ -352,34 +402,191 @@ From the model bench in the clean-clone CI run on commit 983a385 (``signoff run 
      - 221.8
      - 228.9
      - 216.5
+   * - pair_rf_transconductance_law_us
+     - uS
+     - 229.9
+     - 242.2
+     - 219.3
    * - pair_dc_transconductance_us
      - uS
      - 206.8
      - 215.6
      - 199.1
+   * - tail_conductance_us
+     - uS
+     - 1065
+     - 1055
+     - 1116
    * - static_load_kohm
      - kOhm
      - 34.85
      - 36.42
-     - 31.88
+     - 31.87
 
-Two rows hold these. model_cg_error (the specification's, at most 1 dB at every corner) is met at the three corners. The project row model_cg requires at least 8 dB of the model's own gain at every corner. The model reads 0.17 to 0.20 dB above the transistors. At the LO peak, which is where the quad delivers the current, the quad source node's capacitance and conductance both fall (61 fF and 312 uS at tt against 73 fF and 359 uS at the crossing), so the node's time constant at the peak is within 4% of the one the model takes.
+.. list-table:: Amplifier mode
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - model conversion gain to IFAP/IFAN
+     - dB
+     - 24.74
+     - 27.29
+     - 21.83
+   * - transistor conversion gain to IFAP/IFAN
+     - dB
+     - 24.18
+     - 26.56
+     - 21.48
+   * - error
+     - dB
+     - 0.56
+     - 0.73
+     - 0.35
+   * - amplifier_current_ua
+     - uA
+     - 7.31
+     - 6.95
+     - 7.71
+   * - amplifier_gm_us
+     - uS
+     - 167.1
+     - 183.8
+     - 155.7
+   * - amplifier_gmb_us
+     - uS
+     - 29.3
+     - 35.1
+     - 25.8
+   * - amplifier_degeneration_kohm
+     - kOhm
+     - 2.489
+     - 2.736
+     - 2.208
+   * - amplifier_load_kohm
+     - kOhm
+     - 28.13
+     - 30.77
+     - 24.94
+   * - amplifier_capacitance_ff
+     - fF
+     - 628
+     - 632
+     - 623
+   * - amplifier_offset_mv
+     - mV
+     - -0.0040
+     - -0.0048
+     - -0.0029
+   * - if_capacitance_ff
+     - fF
+     - 221
+     - 221
+     - 211
+   * - offset_switched_mv
+     - mV
+     - 0.596
+     - 0.627
+     - 0.530
+   * - threshold_swap_low_mv
+     - mV
+     - 0.0098
+     - 0.0108
+     - 0.0087
+   * - threshold_swap_high_mv
+     - mV
+     - -0.0098
+     - -0.0108
+     - -0.0087
+   * - decision_ns
+     - ns
+     - 4.67
+     - 6.06
+     - 3.75
+
+The mixer's parameters that this table leaves out are the default mode's within 0.1%. The IF capacitance falls because the IF nodes carry the amplifier's input in place of the 0.5 pF loads, and the comparator's figures are those of the comparator bench comparing IFAP with IFAN. By its law the amplifier's gain is 11.5, 12.8 and 10.2 dB at tt, slow_cold and fast_hot, with its output pole at 9.0, 8.2 and 10.2 MHz.
+
+Three rows hold these, and each is met at the three corners. model_cg_error, the specification's row, requires at most 1 dB in the default mode. The project row model_cg requires at least 8 dB of the model's own gain in the default mode, and the project row model_cg_error_amplifier at most 1 dB in the amplifier mode.
+
+The model reads 0.31 to 0.66 dB above the transistors in the default mode, and 0.04 to 0.07 dB more in the amplifier mode. With the measured Ctail the transconductor's law gives 1.3% to 5.8% more than the pair's measured transconductance at the RF, 0.11 dB at fast_hot to 0.49 dB at slow_cold. The rest, 0.17 to 0.20 dB, lies after the pair. At the LO peak, which is where the quad delivers the current, the quad source node's capacitance and conductance both fall (61 fF and 312 uS at tt against 73 fF and 359 uS at the crossing), so the node's time constant at the peak is within 4% of the one the model takes.
 
 Long records
 ------------
 
-Both records are model runs whose parameters come from the model bench's block simulations at tt (``signoff sim model/hamix_records.toml model_blocks --corner tt``), and both are in the model records folder with their generator.
+The records are in the model records folder with their generator (see Model records). ``make model-compression`` and ``make model-intermodulation`` run the model alone, with its parameters from the model bench's block simulations at tt (``signoff sim model/hamix_records.toml model_blocks --corner tt``). ``make model-temperature`` runs the model bench itself, the gain transient included, in the default mode at tt and 1.8 V at -40, -25, -10, 5, 20, 35, 50, 65 and 85 C (``signoff sim signoff/hamix.toml model --corner tt --at ifa_en=0 --at temp=...``). The three records were made on the present sources, with the amplifier's input on IFP/IFN.
 
-``make model-compression`` sweeps the input from 0.1 mV to 300 mV peak differential at the gates with one set of parameters at tt. The model's gain is 12.76 dB at 0.1 mV, falls by 0.07 dB at 30 mV, and its input 1 dB compression point is 112.2 mV. The compression bench gives 116.2 mV on the transistors with the extracted core at tt. The model holds no headroom limit, so its compression comes from the transconductor's law alone.
+``make model-compression`` sweeps the input from 0.1 mV to 300 mV peak differential at the gates. The model's gain is 13.01 dB at 0.1 mV, falls by 0.07 dB at 30 mV, and its input 1 dB compression point is 107.7 mV. The compression bench in the sign-off run gives 117.5 mV on the transistors at tt. The model holds no headroom limit, so its compression comes from the transconductor's law alone.
 
-``make model-temperature`` runs the block simulations and the model at every 5 C from -40 C to 85 C at tt process and 1.8 V. The model's gain falls steadily from 13.52 dB at -40 C to 12.05 dB at 85 C, about 0.012 dB per degree. Over that range gm of the pair falls by 23% and the tail current rises by 3%, while the load rises by 6% (38.03 kOhm at 25 C), and Ctail rises from 114 fF to 145 fF. The 26 runs took 17.4 CPU-minutes, 8.9 minutes of wall time on two cores.
+``make model-intermodulation`` puts two tones 1 MHz apart (IF at 2 and 3 MHz) on the model at 1 to 70 mV per tone at the gates. Its third-order products rise by 3 dB for each dB of level, and its input intercept stays between 319 and 323 mV. The gain bench with 48 mV per tone at the source gives 30.4 mV per tone at the gates, and the model runs again at that level:
 
-Planted fault
--------------
+.. list-table::
+   :header-rows: 1
 
-The fault bias_reference_wide (tests/faults/bias_reference_wide.patch) draws the bias reference device twice as wide, W = 18.8 um in place of 9.4 um, so every mirror from IREF runs at about half its current. It is aimed at model_cg. On a patched copy, ``signoff sim signoff/hamix.toml model --corner fast_hot`` gives 6.68 dB from the model, which misses model_cg, against 7.50 dB from the transistors. The pair's current falls to 8.35 uA and its gm to 163 uS.
+   * - source
+     - level per tone at the gates
+     - IF tone
+     - third-order product
+     - product against tone
+     - input intercept
+   * - transistors
+     - 30.45 mV
+     - 122.1 mV
+     - 0.943 mV
+     - -42.24 dBc
+     - 346.4 mV
+   * - model
+     - 30.45 mV
+     - 129.0 mV
+     - 1.164 mV
+     - -40.90 dBc
+     - 320.7 mV
+
+The model's tone is 0.48 dB and its products 1.82 dB above the transistors', so its intercept reads 0.67 dB low.
+
+``make model-temperature`` gives the model's gain falling steadily from 13.81 dB at -40 C to 12.26 dB at 85 C, about 0.012 dB per degree, and the transistors' from 13.26 dB to 11.83 dB, so the model's error falls from 0.55 dB to 0.43 dB. Over that range gm of the pair falls by 23% and its current rises by 3%, the load rises by 6%, and Ctail rises from 155 fF to 177 fF.
+
+Planted faults
+--------------
+
+Two faults in tests/faults/ are aimed at the model's rows. bias_reference_wide draws the bias reference device twice as wide, W = 18.8 um in place of 9.4 um, so every mirror from IREF runs at about half its current; it is aimed at model_cg. model_pair_factor_dropped takes the transconductor's differential current as I x in place of 2 I x, in the model alone, so the model loses 6 dB; it is aimed at model_cg_error. The figures below are from the fault check of the same sign-off run, which runs the default mode at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bias_reference_wide
+     - model conversion gain
+     - 7.41 dB
+     - 8.85 dB
+     - 5.64 dB
+   * - bias_reference_wide
+     - transistor conversion gain
+     - 8.91 dB
+     - 10.19 dB
+     - 7.45 dB
+   * - model_pair_factor_dropped
+     - model conversion gain
+     - 6.99 dB
+     - 8.30 dB
+     - 5.46 dB
+   * - model_pair_factor_dropped
+     - error
+     - 5.51 dB
+     - 5.36 dB
+     - 5.71 dB
+
+bias_reference_wide misses model_cg at tt and fast_hot. The pair's current falls to 7.89 uA and its gm to 178 uS at tt. model_pair_factor_dropped lowers the model's gain by 6.02 dB at each corner and misses model_cg_error at all three.
 
 Limitations
 -----------
 
-The model takes the quad source node and the quad's slope at the LO crossing. Where the quad runs deeper in weak inversion, its source node's capacitance falls at the LO peak while its conductance does not, and the model overstates the node's loss: at half the bias current (the planted fault) it reads 0.81 dB below the transistors. The comparator's thresholds are those of the comparator bench's own loads, and the bench draws no mismatch, so every offset and threshold is the nominal circuit's.
+The model takes the pair's source nodes as a lumped Ctail, and the quad source node and the quad's slope at the LO crossing. In normal operation the law with the measured Ctail reads above the pair's measured transconductance at the RF, which gives 0.11 to 0.49 dB of the model's error (see Results). At half the bias current (bias_reference_wide) the law reads 3.8% to 10.8% below it, 0.33 to 0.99 dB, and the model reads 1.34 to 1.81 dB below the transistors, so that it would miss model_cg_error at every corner. The rest of that, 0.81 to 1.01 dB, lies after the pair.
+
+The model bench's comparator thresholds and the mixer's offsets are those of the nominal circuit, since the model bench runs the comparator bench without mismatch and on that bench's own loads. The logic bench and the model calibration record add the mismatch themselves. Both read the model's parameters at tt, slow_cold and fast_hot from doc/records/model_parameters.csv, made by ``make model-parameters``, and the comparator bench's thresholds in 10 fixed-seed mismatch samples at each corner from doc/records/comparator_thresholds.csv, made by ``make comparator-thresholds``. The logic bench takes the worst swap residual of the 10 samples at each corner and sweeps the comparator offset, and the calibration record draws offsets and residuals from the mean and covariance of the samples' thresholds (see Calibration logic, Logic bench). The logic bench's mode-change case also reads the amplifier mode's row of that record, with the amplifier's parameters, and runs the model's own amplifier.

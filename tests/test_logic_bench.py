@@ -101,8 +101,11 @@ def test_sweep_runs_at_every_corner_with_its_own_weights_and_residual():
     comparator = records.read_comparator()
     for corner in records.CORNERS:
         run = sweep_run(corner, "7.0")
-        assert run.defines["HAMIX_TRIM_WEIGHT_0_MV"] == f"{model[corner]['trim_weight_0_mv']:.9g}"
-        assert run.defines["HAMIX_IF_CAPACITANCE_FF"] == f"{model[corner]['if_capacitance_ff']:.9g}"
+        default, amplifier = model["default"][corner], model["amplifier"][corner]
+        assert run.defines["HAMIX_TRIM_WEIGHT_0_MV"] == f"{default['trim_weight_0_mv']:.9g}"
+        assert run.defines["HAMIX_IF_CAPACITANCE_FF"] == f"{default['if_capacitance_ff']:.9g}"
+        assert run.defines["HAMIX_AMPLIFIER_MODE_IF_CAPACITANCE_FF"] == f"{amplifier['if_capacitance_ff']:.9g}"
+        assert run.defines["HAMIX_AMPLIFIER_GM_US"] == f"{amplifier['amplifier_gm_us']:.9g}"
         assert run.defines["HAMIX_CORNER"] == f'"{corner}"'
         assert float(run.parameters["RESIDUAL_MV"]) == pytest.approx(records.worst_residual(comparator[corner]),
                                                                     rel=1e-5)
@@ -180,13 +183,21 @@ def test_main_fails_without_icarus(monkeypatch, capsys, tmp_path):
 
 # the committed records
 
-def test_model_record_holds_every_corner():
+def test_model_record_holds_every_corner_in_both_modes():
     model = records.read_model()
-    assert set(model) == set(records.CORNERS)
-    for values in model.values():
-        assert 1.2 < values["trim_weight_0_mv"] < 1.8
-        assert values["trim_weight_5_mv"] == pytest.approx(32 * values["trim_weight_0_mv"], rel=0.02)
-        assert 15.0 < values["load_kohm"] * values["if_capacitance_ff"] * 1e-3 < 35.0
+    assert set(model) == set(records.MODES)
+    for mode, corners in model.items():
+        assert set(corners) == set(records.CORNERS)
+        for values in corners.values():
+            assert 1.2 < values["trim_weight_0_mv"] < 1.8
+            assert values["trim_weight_5_mv"] == pytest.approx(32 * values["trim_weight_0_mv"], rel=0.02)
+    for corner in records.CORNERS:
+        default, amplifier = model["default"][corner], model["amplifier"][corner]
+        assert 15.0 < default["load_kohm"] * default["if_capacitance_ff"] * 1e-3 < 35.0
+        # the 0.5 pF loads sit on IFAP/IFAN in the amplifier mode
+        assert 5.0 < amplifier["load_kohm"] * amplifier["if_capacitance_ff"] * 1e-3 < 12.0
+        assert not set(records.AMPLIFIER_NEEDED) & set(default)
+        assert 2.5 < records.amplifier_gain(amplifier) < 5.0
 
 
 def test_comparator_record_holds_ten_samples_a_corner():
@@ -211,6 +222,12 @@ def record_copy(tmp_path, path, change):
     lambda text: text.replace("trim_weight_0_mv", "trim_weight_zero_mv"),
     lambda text: text.splitlines()[0] + "\n",
     lambda text: text.replace("\ntt,", "\ntt,1,"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("slow_cold,amplifier,")),
+    lambda text: text.replace("fast_hot,amplifier,", "fast_hot,default,"),
+    lambda text: text.replace("tt,amplifier,", "tt,amplified,"),
+    lambda text: text.replace(",mode,", ",setting,"),
+    lambda text: text.replace(",,,,,,,", ",,,,,,1.0,", 1),
+    lambda text: text.replace(text.splitlines()[5].split(",")[-2], "", 1),
 ])
 def test_garbled_model_record_fails(tmp_path, change):
     with pytest.raises(records.RecordError):
@@ -305,13 +322,17 @@ def test_missing_or_inconsistent_comparator_run_fails(tmp_path, damage):
 
 def model_folder(tmp_path, drop=None):
     folder = tmp_path / "model"
-    for index, corner in enumerate(records.CORNERS):
-        folder.joinpath(corner).mkdir(parents=True)
-        values = {name: 1.0 + index + position for position, name in enumerate(records.MODEL_NEEDED)}
-        if corner == drop:
-            values.pop("load_kohm")
-        folder.joinpath(corner, "model_parameters.txt").write_text(
-            "".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+    for mode in records.MODES:
+        for index, corner in enumerate(records.CORNERS):
+            run = records.MODE_FOLDERS[mode].format(corner=corner)
+            folder.joinpath(run).mkdir(parents=True)
+            names = records.MODEL_NEEDED + (records.AMPLIFIER_NEEDED if mode == "amplifier" else ())
+            values = {name: 1.0 + index + position + (0.5 if mode == "amplifier" else 0.0)
+                      for position, name in enumerate(names)}
+            if run == drop:
+                values.pop("load_kohm")
+            folder.joinpath(run, "model_parameters.txt").write_text(
+                "".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
     return folder
 
 
@@ -320,16 +341,95 @@ def test_model_runs_are_collected_and_read_back(tmp_path):
     path = tmp_path / "model.csv"
     records.write_model(path, parameters)
     again = records.read_model(path)
-    assert again["slow_cold"]["trim_weight_0_mv"] == pytest.approx(2.0)
-    assert again["fast_hot"]["decision_ns"] == pytest.approx(3.0 + len(records.MODEL_NEEDED) - 1)
-    defines = records.bench_defines(again["tt"], "tt")
+    assert again["default"]["slow_cold"]["trim_weight_0_mv"] == pytest.approx(2.0)
+    assert again["amplifier"]["slow_cold"]["trim_weight_0_mv"] == pytest.approx(2.5)
+    assert again["default"]["fast_hot"]["decision_ns"] == pytest.approx(3.0 + len(records.MODEL_NEEDED) - 1)
+    defines = records.bench_defines(again, "tt")
     assert defines["HAMIX_LOAD_KOHM"] == "7"
+    assert defines["HAMIX_AMPLIFIER_MODE_LOAD_KOHM"] == "7.5"
+    assert defines["HAMIX_AMPLIFIER_OFFSET_MV"] == f"{len(records.MODEL_NEEDED) + 7.5:.9g}"
     assert defines["HAMIX_CORNER"] == '"tt"'
 
 
-def test_model_run_without_a_parameter_fails(tmp_path):
+@pytest.mark.parametrize("drop", ["fast_hot", "slow_cold_ifa_en_1"])
+def test_model_run_without_a_parameter_fails(tmp_path, drop):
     with pytest.raises(records.RecordError):
-        records.collect_model(model_folder(tmp_path, drop="fast_hot"))
+        records.collect_model(model_folder(tmp_path, drop=drop))
+
+
+# the model bench's runs in both modes, as make model-parameters left them
+
+MODEL_RUNS = CASES / "model_runs"
+
+
+def model_runs_copy(tmp_path):
+    copy = tmp_path / "model_runs"
+    shutil.copytree(MODEL_RUNS, copy)
+    return copy
+
+
+def test_model_runs_of_both_modes_known_answer(tmp_path):
+    parameters = records.collect_model(MODEL_RUNS)
+    default, amplifier = parameters["default"]["tt"], parameters["amplifier"]["tt"]
+    assert default["if_capacitance_ff"] == pytest.approx(681.40431)
+    assert amplifier["if_capacitance_ff"] == pytest.approx(220.761349)
+    assert amplifier["trim_weight_0_mv"] == pytest.approx(1.507568)
+    assert amplifier["decision_ns"] == pytest.approx(4.67233)
+    assert amplifier["amplifier_offset_mv"] == pytest.approx(-0.00395502278)
+    assert parameters["amplifier"]["fast_hot"]["amplifier_load_kohm"] == pytest.approx(24.9412148)
+    assert not set(records.AMPLIFIER_NEEDED) & set(default)
+    # gm Rload / (1 + (gm + gmb) Rdeg / 2) = 167.12 uS 28.13 kOhm / (1 + 196.42 uS 2.489 kOhm / 2)
+    assert records.amplifier_gain(amplifier) == pytest.approx(4.70114 / 1.244428, rel=1e-4)
+    assert records.amplifier_gain(parameters["amplifier"]["slow_cold"]) == pytest.approx(4.3528, rel=1e-4)
+
+    path = tmp_path / "model.csv"
+    records.write_model(path, parameters)
+    lines = path.read_text().splitlines()
+    assert lines[0] == records.MODEL_HEADER
+    assert [line.split(",")[:2] for line in lines[2:]] == [[corner, mode] for mode in records.MODES
+                                                           for corner in records.CORNERS]
+    again = records.read_model(path)
+    assert again["amplifier"]["slow_cold"] == parameters["amplifier"]["slow_cold"]
+    assert again["default"]["fast_hot"] == parameters["default"]["fast_hot"]
+
+
+def test_model_run_without_an_amplifier_parameter_fails(tmp_path):
+    copy = model_runs_copy(tmp_path)
+    path = copy / "slow_cold_ifa_en_1" / "model_parameters.txt"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("amplifier_capacitance_ff")))
+    with pytest.raises(records.RecordError, match="amplifier_capacitance_ff"):
+        records.collect_model(copy)
+
+
+def test_default_mode_run_offered_as_the_amplifier_mode_fails(tmp_path):
+    copy = model_runs_copy(tmp_path)
+    shutil.copy(copy / "tt" / "model_parameters.txt", copy / "tt_ifa_en_1" / "model_parameters.txt")
+    with pytest.raises(records.RecordError, match="default-mode run"):
+        records.collect_model(copy)
+
+
+def test_amplifier_mode_run_offered_as_the_default_mode_fails(tmp_path):
+    copy = model_runs_copy(tmp_path)
+    shutil.copy(copy / "fast_hot_ifa_en_1" / "model_parameters.txt", copy / "fast_hot" / "model_parameters.txt")
+    with pytest.raises(records.RecordError):
+        records.collect_model(copy)
+
+
+def test_missing_amplifier_mode_run_fails(tmp_path):
+    copy = model_runs_copy(tmp_path)
+    shutil.rmtree(copy / "fast_hot_ifa_en_1")
+    with pytest.raises(records.RecordError):
+        records.collect_model(copy)
+
+
+def test_amplifier_mode_with_an_extra_parameter_fails(tmp_path):
+    copy = model_runs_copy(tmp_path)
+    for corner in records.CORNERS:
+        with open(copy / f"{corner}_ifa_en_1" / "model_parameters.txt", "a") as handle:
+            handle.write("amplifier_noise_nv = 12.0\n")
+    with pytest.raises(records.RecordError):
+        records.collect_model(copy)
 
 
 # the benches themselves, on copies of the project
@@ -344,7 +444,7 @@ def project_copy(tmp_path, patch=None):
 
 
 def typical_bound():
-    values = records.read_model()["tt"]
+    values = records.read_model()["default"]["tt"]
     weights = [values[f"trim_weight_{bit}_mv"] for bit in range(6)]
 
     def shift(code):
@@ -355,6 +455,41 @@ def typical_bound():
     tau = values["load_kohm"] * values["if_capacitance_ff"] * 1e-3
     settling = weights[5] * math.exp(-(125.0 - 5.0) / tau)
     return -(step + 2 * nonlinearity + settling), 0.5 * step + 2 * nonlinearity + settling
+
+
+def amplifier_bound():
+    """The amplifier mode's bound at tt: the weights times the law's gain at zero, and the code step through the
+    mixer's IF pole and then the amplifier's."""
+    values = records.read_model()["amplifier"]["tt"]
+    gain = records.amplifier_gain(values)
+    weights = [gain * values[f"trim_weight_{bit}_mv"] for bit in range(6)]
+
+    def shift(code):
+        return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) - weights[5]
+
+    step = (shift(63) - shift(0)) / 63
+    nonlinearity = max(abs(shift(code) - shift(0) - step * code) for code in range(64))
+    output = values["amplifier_load_kohm"] * values["amplifier_capacitance_ff"] * 1e-3
+    mixer = values["load_kohm"] * values["if_capacitance_ff"] * 1e-3
+    elapsed = 125.0 - 5.0
+    settling = weights[5] * (output * math.exp(-elapsed / output) - mixer * math.exp(-elapsed / mixer)) / (output - mixer)
+    return -(step + 2 * nonlinearity + settling), 0.5 * step + 2 * nonlinearity + settling
+
+
+@needs_icarus
+def test_mode_change_judges_the_amplifier_mode_on_the_measured_amplifier(tmp_path):
+    copy = project_copy(tmp_path)
+    log = logic_run.execute(named_run("scenarios"), copy, tmp_path)
+    cases = {case.name: case for case in log.cases}
+    assert all(case.fields["failures"] == 0 for case in cases.values())
+    mode_change = cases["mode_change"].fields
+    low, high = amplifier_bound()
+    assert mode_change["bound_low_mv"] == pytest.approx(low, abs=2e-3)
+    assert mode_change["bound_high_mv"] == pytest.approx(high, abs=2e-3)
+    # the amplifier-mode reference ends at code 36: the gain on -9.7 mV and bit 2, and the case's 10 mV at the output
+    values = records.read_model()["amplifier"]["tt"]
+    expected = records.amplifier_gain(values) * (-9.7 + values["trim_weight_2_mv"]) + 10.0
+    assert mode_change["residual_low_mv"] == pytest.approx(expected, abs=0.02)
 
 
 @needs_icarus

@@ -31,6 +31,17 @@ THRESHOLD_LOW_MV = 2.5
 THRESHOLD_HIGH_MV = -2.1
 DECISION_NS = 6.2
 
+# the amplifier mode: the IF nodes without the 0.5 pF loads, and the amplifier's own answers
+AMPLIFIER_MODE_IF_CAPACITANCE_FF = 220.0
+AMPLIFIER = {"id": 7.2e-6, "gm": 170e-6, "gmbs": 30e-6}
+AMPLIFIER_DEGENERATION_KOHM = 2.5
+AMPLIFIER_LOAD_KOHM = 28.0
+AMPLIFIER_CAPACITANCE_FF = 630.0
+AMPLIFIER_OFFSET_MV = 0.8
+AMPLIFIER_IN_MV = 0.2
+# gm Rload / (1 + (gm + gmb) Rdeg / 2) = 4.76 / 1.25, by hand; at 0.2 mV the law is linear to 1e-6
+AMPLIFIER_GAIN = 3.808
+
 
 def write_record(path, columns):
     names = list(columns)
@@ -53,7 +64,7 @@ def ramp_step(time, final, start, rise, tau):
     return numpy.where(elapsed <= rise, during, after)
 
 
-def blocks_log(garble=None):
+def blocks_log(garble=None, amplifier=False):
     lines = []
     pair = model.pair_devices(model.instances(model.subcircuit(open(CORE).read(), "hamix_core")[1]))
     quad = model.quad_devices(model.instances(model.subcircuit(open(CORE).read(), "hamix_core")[1]))
@@ -71,13 +82,28 @@ def blocks_log(garble=None):
     for bit, code in model.TRIM_CODES.items():
         weight = WEIGHTS_MV[bit] * scale * 1e-3
         figures[f"code_{code}"] = offset - weight if bit == 5 else offset + weight
+    if amplifier:
+        fingers, _ = model.amplifier_devices(model.instances(model.subcircuit(open(CORE).read(), "hamix_ifamp")[1]))
+        for name in fingers["p"] + fingers["n"]:
+            for parameter, value in AMPLIFIER.items():
+                lines.append(f"{model.device_vector(name, 'sky130_fd_pr__nfet_01v8', parameter, 'xifamp')} = {value:.6e}")
+        figures["amplifier_in"] = AMPLIFIER_IN_MV * 1e-3
+        figures["amplifier_out"] = (AMPLIFIER_GAIN * AMPLIFIER_IN_MV + AMPLIFIER_OFFSET_MV) * 1e-3
+        figures["amplifier_degeneration_current"] = model.DEGENERATION_STEP / (AMPLIFIER_DEGENERATION_KOHM * 1e3)
     for name, value in figures.items():
         lines.append(f"{name} = {value:.9e}")
     text = "Note: block runs\n" + "\n".join(lines) + "\n"
     return garble(text) if garble else text
 
 
-def write_block_records(folder):
+def write_amplifier_record(folder):
+    time = numpy.arange(0, model.AMPLIFIER_RUN, 40e-12)
+    step = ramp_step(time, 2 * model.AMPLIFIER_STEP * AMPLIFIER_LOAD_KOHM * 1e3, model.IF_STEP_START,
+                     model.IF_STEP_RISE, AMPLIFIER_LOAD_KOHM * AMPLIFIER_CAPACITANCE_FF * 1e-12)
+    write_record(os.path.join(folder, "amplifier_step.dat"), {"time": time, "amplifier_node": step})
+
+
+def write_block_records(folder, if_capacitance_ff=IF_CAPACITANCE_FF):
     omega = 2 * math.pi * tone.RF_HZ
     time = numpy.arange(0, model.PROBE_RUN, 5e-12)
     admittance = complex(QUAD_CONDUCTANCE, omega * QUAD_CAPACITANCE) / 2
@@ -101,7 +127,7 @@ def write_block_records(folder):
     write_record(os.path.join(folder, "lo_run.dat"), {"time": time, "lo_gate": sine(time, 0.38, tone.LO_HZ),
                                                       "if_node": if_node})
     step = ramp_step(time, 2 * model.IF_STEP * LOAD_KOHM * 1e3, model.IF_STEP_START, model.IF_STEP_RISE,
-                     LOAD_KOHM * IF_CAPACITANCE_FF * 1e-12)
+                     LOAD_KOHM * if_capacitance_ff * 1e-12)
     write_record(os.path.join(folder, "lo_step.dat"), {"time": time, "if_node": if_node + step})
 
 
@@ -220,3 +246,82 @@ def test_garbled_comparator_log_fails(tmp_path, simulator, garble):
     logs["model_comp"] = comparator_log(garble)
     with pytest.raises(model.BenchError):
         model.comparator_parameters(str(tmp_path), HEADER, CORE)
+
+
+# amplifier mode
+
+@pytest.fixture
+def amplifier_simulator(monkeypatch):
+    """The block runs of the amplifier mode, with the amplifier's devices, figures and step record."""
+    logs = {"model_blocks": blocks_log(amplifier=True)}
+    records = {"amplifier_step": True}
+
+    def run(folder, deck_name, deck_text):
+        assert deck_name == "model_blocks"
+        assert "print @m.xifamp.xmp.msky130_fd_pr__nfet_01v8[gm]" in deck_text
+        write_block_records(folder, AMPLIFIER_MODE_IF_CAPACITANCE_FF)
+        if records["amplifier_step"]:
+            write_amplifier_record(folder)
+        return logs[deck_name]
+
+    monkeypatch.setattr(model, "run_ngspice", run)
+    return logs, records
+
+
+def extract_amplifier_mode(tmp_path):
+    return model.block_parameters(str(tmp_path), HEADER, CORE, amplifier_mode=True)
+
+
+def test_amplifier_parameters_known_answer(tmp_path, amplifier_simulator):
+    parameters, _ = extract_amplifier_mode(tmp_path)
+    assert parameters["amplifier_current_ua"] == pytest.approx(7.2, rel=1e-6)
+    assert parameters["amplifier_gm_us"] == pytest.approx(170.0, rel=1e-6)
+    assert parameters["amplifier_gmb_us"] == pytest.approx(30.0, rel=1e-6)
+    assert parameters["amplifier_degeneration_kohm"] == pytest.approx(AMPLIFIER_DEGENERATION_KOHM, rel=1e-6)
+    assert parameters["amplifier_load_kohm"] == pytest.approx(AMPLIFIER_LOAD_KOHM, rel=1e-3)
+    assert parameters["amplifier_capacitance_ff"] == pytest.approx(AMPLIFIER_CAPACITANCE_FF, rel=5e-3)
+    # the offset is at the output, what the law leaves of amplifier_out, with its sign
+    assert parameters["amplifier_offset_mv"] == pytest.approx(AMPLIFIER_OFFSET_MV, abs=1e-3)
+
+
+def test_amplifier_mode_keeps_its_own_mixer_parameters(tmp_path, amplifier_simulator):
+    parameters, _ = extract_amplifier_mode(tmp_path)
+    assert parameters["if_capacitance_ff"] == pytest.approx(AMPLIFIER_MODE_IF_CAPACITANCE_FF, rel=5e-3)
+    assert parameters["load_kohm"] == pytest.approx(LOAD_KOHM, rel=1e-3)
+    assert parameters["trim_weight_5_mv"] == pytest.approx(WEIGHTS_MV[5], rel=2e-3)
+    assert set(model.AMPLIFIER_PARAMETERS) <= set(parameters)
+
+
+def test_default_mode_writes_no_amplifier_parameter(tmp_path, simulator):
+    parameters, _ = extract(tmp_path)
+    assert not set(model.AMPLIFIER_PARAMETERS) & set(parameters)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("amplifier_out = ", "amplifier_output = "),
+    lambda text: text.replace("amplifier_in = ", "amplifier_in = x"),
+    lambda text: text.replace("amplifier_degeneration_current = ", "amplifier_degeneration_current = -"),
+    lambda text: "\n".join(line for line in text.splitlines() if "xifamp.xmn" not in line),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("@m.xifamp.xmp")
+                           or "[gmbs]" not in line),
+])
+def test_missing_or_garbled_amplifier_figure_fails(tmp_path, amplifier_simulator, garble):
+    logs, _ = amplifier_simulator
+    logs["model_blocks"] = blocks_log(garble, amplifier=True)
+    with pytest.raises(model.BenchError):
+        extract_amplifier_mode(tmp_path)
+
+
+def test_missing_amplifier_step_fails(tmp_path, amplifier_simulator):
+    _, records = amplifier_simulator
+    records["amplifier_step"] = False
+    with pytest.raises(tone.MeasurementError):
+        extract_amplifier_mode(tmp_path)
+
+
+def test_default_mode_run_offered_as_the_amplifier_mode_fails(tmp_path, amplifier_simulator):
+    logs, records = amplifier_simulator
+    logs["model_blocks"] = blocks_log()
+    records["amplifier_step"] = False
+    with pytest.raises(model.BenchError):
+        extract_amplifier_mode(tmp_path)

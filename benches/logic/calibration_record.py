@@ -136,7 +136,7 @@ def main():
     try:
         model = records.read_model()
         comparator = records.read_comparator()
-        results = {corner: calibrate(corner, model[corner], comparator[corner], root, work)
+        results = {corner: calibrate(corner, model, comparator[corner], root, work)
                    for corner in records.CORNERS}
         figures = {corner: summary(rows) for corner, (rows, _, _) in results.items()}
     except (logic_run.LogError, records.RecordError, RecordError) as error:

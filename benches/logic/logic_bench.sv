@@ -163,7 +163,7 @@ package logic_bench;
         $display("%s", line);
     endfunction
 
-    // The residual bound and the saturation expectation of one mode, from its weights, thresholds and IF pole.
+    // The residual bound and the saturation expectation of one mode, from its weights, thresholds and poles.
     class mode_bounds;
 
         real offset_mv;
@@ -174,7 +174,7 @@ package logic_bench;
 
         function new(input real offset, input real w0, input real w1, input real w2, input real w3, input real w4,
                      input real w5, input real threshold_low, input real threshold_high, input real tau_ns,
-                     input real period_ns, input real time_step_ps);
+                     input real input_tau_ns, input real period_ns, input real time_step_ps);
             real line_mv, margin_mv;
             int  code, low_a, high_a, low_b, high_b;
 
@@ -201,7 +201,7 @@ package logic_bench;
 
             // The IF has half a period, less one filter step, to settle before an evaluate, and the largest
             // code jump before one is the return to mid-scale.
-            settling_mv = weight_5_mv * $exp(-(0.5 * period_ns - time_step_ps * 1e-3) / tau_ns);
+            settling_mv = weight_5_mv * unsettled(0.5 * period_ns - time_step_ps * 1e-3, tau_ns, input_tau_ns);
 
             // Each pass ends less than a step below its crossing, so the mean, rounded half up, lies between
             // one step below the mean of the crossings and half a step above it.
@@ -217,6 +217,19 @@ package logic_bench;
             must_saturate = (saturating(low_a) && saturating(high_a)) || (saturating(low_b) && saturating(high_b));
             must_not_saturate = !saturating(low_a) && !saturating(high_a) && !saturating(low_b)
                                 && !saturating(high_b);
+        endfunction
+
+        // The share of a step still to come after a time, through a pole and, where input_tau_ns is not zero, a
+        // pole ahead of it. In the amplifier mode the code step reaches IFAP/IFAN through the mixer's IF pole and
+        // then the amplifier's, which together leave about twice the share that the amplifier's pole alone would.
+        function real unsettled(input real time_ns, input real tau_ns, input real input_tau_ns);
+            if (input_tau_ns <= 0.0)
+                unsettled = $exp(-time_ns / tau_ns);
+            else if (magnitude(tau_ns - input_tau_ns) < 1e-6 * tau_ns)
+                unsettled = (1.0 + time_ns / tau_ns) * $exp(-time_ns / tau_ns);
+            else
+                unsettled = (tau_ns * $exp(-time_ns / tau_ns) - input_tau_ns * $exp(-time_ns / input_tau_ns))
+                            / (tau_ns - input_tau_ns);
         endfunction
 
         function real magnitude(input real value);

@@ -304,6 +304,8 @@ module logic_tb;
     // IFA_EN changes: after CAL_DONE in either direction, then a recalibration in the new mode; during a search,
     // k periods after CAL_EN rose and 5 ns after an edge, so that the synchroniser first samples the change at
     // edge k + 1; and a change and its return within one search. Two reference pairs calibrate in one mode only.
+    // The amplifier's measured offset is a few microvolts, which would leave both modes at the same code, so the
+    // case gives it 10 mV at its output (2.6 mV at its input at tt) and the modes end at codes 38 and 36.
     localparam int MODE_PAIRS = 11;
     logic mode_enable [MODE_PAIRS], mode_select [MODE_PAIRS];
     logic [5:0] mode_trim [MODE_PAIRS];
@@ -332,7 +334,7 @@ module logic_tb;
         localparam int PERIODS = change_periods(index);
 
         hamix_pair #(.CASE(MODE_CHANGE), .WITH_AMPLIFIER(1'b1), .offset_switched_mv(-9.7),
-                     .offset_static_mv(-9.7), .comparator_offset_mv(-4.0), .amplifier_offset_mv(2.6)) pair (
+                     .offset_static_mv(-9.7), .comparator_offset_mv(-4.0), .amplifier_offset_mv(10.0)) pair (
             .clk(clk), .rst_n(rst_n), .cal_en(mode_enable[index]), .ifa_en(mode_select[index]),
             .lo_running(1'b1), .trim(mode_trim[index]), .swap(mode_swap[index]),
             .compare_clock(mode_compare_clock[index]), .cal_done(mode_done[index]), .cal_sat(mode_sat[index]));

@@ -74,13 +74,13 @@ def planned_runs(model=None, comparator=None):
     model parameters and worst swap residual, and the reset test, which needs no model."""
     model = records.read_model() if model is None else model
     comparator = records.read_comparator() if comparator is None else comparator
-    scenario = records.bench_defines(model[SCENARIO_CORNER], SCENARIO_CORNER)
+    scenario = records.bench_defines(model, SCENARIO_CORNER)
     runs = [Run("scenarios", "logic_tb", COMMON + ["benches/logic/logic_tb.sv"],
                 cases=[(name, SCENARIO_CORNER, None) for name in SCENARIO_CASES], defines=scenario),
             Run("clock_stopped", "stop_tb", COMMON + ["benches/logic/stop_tb.sv"],
                 cases=[("clock_stopped", SCENARIO_CORNER, None)], defines=scenario)]
     for corner in records.CORNERS:
-        defines = records.bench_defines(model[corner], corner)
+        defines = records.bench_defines(model, corner)
         residual = records.worst_residual(comparator[corner])
         for part in SWEEP_PARTS:
             number, half = part.split(".")

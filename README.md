@@ -15,40 +15,77 @@ hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 983a385, whose sources are those of this commit (the later changes are documents only), which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The least VDS figures, the offset before calibration, the model's parameters and the flow's figures come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC and the comparator are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because four of the five blocks are not drawn. core_cg is judged on the extracted core alone. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). Mismatch rows use 10 fixed-seed samples at each corner that they name. The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
+Every figure below comes from one clean-clone sign-off run, `signoff run signoff/hamix.toml` on commit e695450 after `make all`, which leaves its tables in build/signoff/hamix/spec/; the one exception is the model in the amplifier mode at slow_cold, which failed there on a settling test of the model bench's IF step and is taken from `signoff sim signoff/hamix.toml model --corner slow_cold --at ifa_en=1` after the test was repaired (the default mode's figures do not move with that repair). The clean-clone run of `.ci/run` named under CPU time gave the same value in every row. The least VDS figures, the offset before calibration, the amplifier's gain in the cal runs and the model's gains come from the same runs' logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC, the comparator and the IF amplifier are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because five of the six blocks are not drawn. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
+
+### Default mode
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| conversion gain at 1 mV, whole mixer, extracted core | at least 10 dB at tt, 8 dB at every corner | 12.56 dB | 13.73 dB | 11.21 dB | gain |
-| conversion gain at 1 mV, extracted core alone (core_cg) | at least 8 dB | 12.63 dB | 13.78 dB | 11.28 dB | core |
-| conversion gain at 1 mV, model (model_cg, project) | at least 8 dB | 12.76 dB | 13.90 dB | 11.42 dB | model |
-| model against transistors, magnitude | at most 1 dB | 0.20 dB | 0.17 dB | 0.20 dB | model |
-| input 1 dB compression, peak differential at the gates | at least 30 mV | 116.2 mV | 106.2 mV | 122.4 mV | compression |
-| least quad VDS at the LO peak, 30 mV input | none | 527 mV | 257 mV | 815 mV | compression |
+| conversion gain at 1 mV, whole mixer, extracted core | at least 10 dB at tt, 8 dB at every corner | 12.50 dB | 13.66 dB | 11.17 dB | gain |
+| conversion gain at 1 mV, model (model_cg, project) | at least 8 dB | 13.01 dB | 14.32 dB | 11.48 dB | model |
+| model against transistors, magnitude | at most 1 dB | 0.51 dB | 0.66 dB | 0.31 dB | model |
+| input 1 dB compression, peak differential at the gates | at least 30 mV | 117.5 mV | 107.4 mV | 124.5 mV | compression |
+| least quad VDS at the LO peak, 30 mV input | none | 552 mV | 284 mV | 838 mV | compression |
 | least pair VDS at the LO crossing, 30 mV input | none | 281 mV | 296 mV | 264 mV | compression |
-| IF offset after calibration, 10 samples | at most 5 mV | 0.93 mV worst | 1.52 mV worst | 0.74 mV worst | cal |
-| IF offset before calibration at code 32, 10 samples | none | 12.4 mV worst | 12.9 mV worst | 11.3 mV worst | cal |
+| IF offset after calibration, 10 samples at each corner | at most 5 mV | 1.15 mV worst | 1.52 mV worst | 1.52 mV worst of both | cal |
+| IF offset after calibration, without mismatch | none | 0.94 mV | 1.02 mV | 0.83 mV | cal |
+| IF offset before calibration at code 32, 10 samples | none | 12.4 mV worst | 12.9 mV worst | 11.4 mV worst | cal |
 | calibration time | at most 5 us | 3.78 us | 3.78 us | 3.78 us | cal |
-| supply power after calibration, transistors only | at most 90 uW at tt | 62.6 uW | 55.2 uW | 70.4 uW | cal |
-| bias start-up, tails and DAC unit within 1% after a 1 us ramp | at most 20 us | 13.47 us | 14.13 us | 13.49 us | startup |
-| logic bench failures, model with the RTL | 0 | 0 | | | logic |
-| unknown outputs after reset, Icarus | 0 | 0 | | | logic |
-| setup and hold slack, routed logic, slow and fast Liberty, 5% derate | at least 0 | 1.471 ns, 0.120 ns | | | flow |
-| route violations | 0 | 0 | | | flow |
-| LO rejection, 10 samples (stretch) | at least 40 dB | 19.3 dB worst | | | gain |
+| supply power after calibration, transistors only | at most 90 uW at tt | 62.7 uW | 55.2 uW | 70.4 uW | cal |
+| bias start-up, tails and DAC unit within 1% after a 1 us ramp | at most 20 us | 13.61 us | 14.21 us | 13.35 us | startup |
+| LO rejection, 10 samples (stretch) | at least 40 dB | 19.9 dB worst | | | gain |
 | DSB input-referred noise at 2 MHz (stretch) | at most 30 nV/rtHz | 22.5 nV/rtHz | 20.3 nV/rtHz | 24.5 nV/rtHz | noise |
-| comparator swap residual, 10 samples (project) | at most 0.75 mV | 0.034 mV worst | 0.137 mV worst | 0.022 mV worst | comp |
-| comparator decision time, 10 samples (project) | at most 25 ns | 5.11 ns worst | 8.83 ns worst | 3.67 ns worst | comp |
-| trim DAC worst step error, 10 samples (project) | at most 0.5 LSB | 0.28 LSB worst | 0.34 LSB worst | 0.24 LSB worst | trimdac |
+| VRFCM ripple during the gain run (project) | at most 3 mV | 2.20 mV | 2.07 mV | 2.36 mV | gain |
+
+The offset row at slow_cold and fast_hot is one row over both corners' 20 samples; its worst, 1.52 mV, is at slow_cold.
+
+### IF amplifier mode
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| supply power after calibration, transistors only (project) | at most 90 uW at tt | 88.97 uW | 77.7 uW | 100.9 uW | cal |
+| conversion gain at 1 mV to IFAP/IFAN (project) | at least 20 dB at tt, 18 dB at every corner | 24.18 dB | 26.56 dB | 21.48 dB | gain |
+| model against transistors at IFAP/IFAN (project) | at most 1 dB | 0.56 dB | 0.73 dB | 0.35 dB | model |
+| mixer's input 1 dB compression at IFP/IFN (project) | at least 30 mV | 120.1 mV | 107.4 mV | 120.2 mV | compression |
+| cascade's input 1 dB compression at IFAP/IFAN (project) | at least 15 mV | 20.5 mV | 15.4 mV | 23.7 mV | compression |
+| offset after calibration at IFAP/IFAN referred to IFP/IFN, 5 samples at tt, none elsewhere (project) | at most 5 mV | 1.06 mV worst | 1.03 mV | 0.90 mV | cal |
+| amplifier DC gain in the cal run, without mismatch | none | 3.73 | 4.27 | 3.20 | cal |
+| offset after calibration at IFAP/IFAN, without mismatch | none | 3.83 mV | 4.41 mV | 2.87 mV | cal |
+| calibration time (project) | at most 5 us | 3.78 us | 3.78 us | 3.78 us | cal |
+| start-up with IFA_EN high, tails, DAC unit and amplifier within 1% (project) | at most 20 us | 13.59 us | 14.79 us | 13.21 us | startup |
+| LO rejection at IFAP/IFAN, 10 samples (stretch) | at least 40 dB | 39.9 dB worst | | | gain |
+| DSB input-referred noise at 2 MHz to IFAP/IFAN (stretch) | at most 30 nV/rtHz | 22.8 nV/rtHz | 20.5 nV/rtHz | 24.9 nV/rtHz | noise |
+
+### Blocks and logic
+
+| row | limit | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| amplifier supply current, input common mode 0.93 and 1.48 V (project) | at most 15.2 uA at tt | 14.37, 14.75 uA | | | ifamp |
+| amplifier output time constant into 0.5 pF (project) | at most 22 ns | 16.7 ns | 18.6 ns | 14.6 ns | ifamp |
+| amplifier gain at 2 MHz, worst of both input common modes (project) | at least 9 dB | 11.15 dB | 12.51 dB | 9.73 dB | ifamp |
+| amplifier input 1 dB compression (project) | at least 75 mV | 91.0 mV | 84.2 mV | 97.5 mV | ifamp |
+| amplifier input-referred noise at 2 MHz (project) | at most 30 nV/rtHz | 24.3 nV/rtHz | 20.9 nV/rtHz | 27.3 nV/rtHz | ifamp |
+| amplifier current with IFA_EN low (project) | at most 10 nA | 0.009 nA | 0.007 nA | 0.090 nA | ifamp |
+| amplifier settling from IFA_EN (project) | at most 1000 ns | 557 ns | 491 ns | 599 ns | ifamp |
+| comparator swap residual, 10 samples, default and amplifier mode (project) | at most 0.75 mV | | 0.136, 0.139 mV worst | | comp |
+| comparator decision time, 10 samples, default and amplifier mode (project) | at most 25 ns | | 8.69, 6.26 ns worst | | comp |
+| comparator idle current from its inputs, 10 samples, default and amplifier mode (project) | at most 10 nA | | | 5.73, 3.49 nA worst | comp |
+| comparator decisions against the select (project) | 0 | 0 | 0 | 0 | select |
+| trim DAC worst step error, 10 samples (project) | at most 0.5 LSB | | 0.34 LSB worst | | trimdac |
 | trim DAC half-span (project) | 45.6 to 50.4 mV at tt, at least 40.8 mV at every corner | 49.82 mV | 54.66 mV | 44.35 mV | trimdac |
 | DAC unit current (project) | 19.16 to 19.94 nA | 19.80 nA | 19.75 nA | 19.90 nA | bias |
-| VRFCM ripple during the gain run (project) | at most 3 mV | 2.25 mV | 2.12 mV | 2.40 mV | gain |
+| logic bench failures, model with the RTL | 0 | 0 | | | logic |
+| unknown outputs after reset, Icarus | 0 | 0 | | | logic |
+| setup and hold slack, routed logic, slow and fast Liberty, 5% derate | at least 0 | 1.865 ns, 0.126 ns | | | flow |
+| route violations | 0 | 0 | | | flow |
 
-The run took 17 min 2 s of wall time on 8 cores and 103 CPU-minutes in all, measured with `/usr/bin/time` around `.ci/run`. A second clean-clone run, on commit eb41354 with the datasheet, gave every row value in values.csv the same and took 16 min 43 s and 100 CPU-minutes.
+A sampled row's worst is given at the corner where it falls. The offset before calibration is read at code 32, which sends one unit more to IFP than to IFN and so adds half a step to every figure. The power figures cover the transistors only. The logic adds 8.42 uW at tt with CLK left running after calibration and 0.8 nW with CLK stopped (flow bench). In the amplifier mode that running clock would take the IP to 97.4 uW at tt, so CLK must stop after CAL_DONE in that mode for the IP to stay under 90 uW; the clock serves only the calibration. The LO rejection without mismatch is 51.4 to 53.4 dB at the three corners at IFP/IFN and 71.4 to 75.0 dB at IFAP/IFAN, the drawn core's own imbalance, and the stretch rows are judged on the mismatch samples alone. The noise figures are estimates from .noise with the quad held static, since ngspice has no periodic noise analysis; in the amplifier mode the same factor refers the amplifier's own noise, which the LO does not fold. The calibration time is measured from a CAL_EN edge at a fixed clock phase, and the logic bench gives 3.76 to 4.00 us over every phase.
 
-The offset before calibration is read at code 32, which sends one unit more to IFP than to IFN and so adds half a step (+0.53 to +0.60 mV in the runs without mismatch) to every figure. The power figure covers the transistors only. The logic adds 6.59 uW at tt with CLK left running after calibration and 0.8 nW of leakage with CLK stopped (flow bench), 69.2 uW in all with the clock running. The LO rejection without mismatch is 50.8 to 52.8 dB at the three corners, the drawn core's own imbalance, and the stretch row is judged on the mismatch samples alone. The noise figure is an estimate from .noise with the quad held static, since ngspice has no periodic noise analysis. The calibration time is measured from a CAL_EN edge at a fixed clock phase, and the logic bench gives 3.76 to 4.00 us over every phase. The tail current moves from 14.75 uA at slow_cold to 15.36 uA at fast_hot (bias bench), 2.4% above the architecture's 15 uA there, and no row holds it.
+The cal bench over fixed-seed mismatch samples in both modes is recorded in doc/mismatch.rst, and the block benches at five crossings of process, supply, temperature and passives, the amplifier's included, in doc/crossings.rst. The model's long records (gain against level and temperature, two-tone intermodulation, 1,000 calibrations) are in doc/model.rst and doc/logic.rst.
 
-The cal bench over 80 mismatch samples (40 at tt, 20 at each extreme corner) is recorded in doc/mismatch.rst: the offset after calibration is at most 1.49 mV, no pass saturates, and the quad's threshold mismatch gives about 98% of the offset's variance before calibration. That record predates the 1.2% rise of the DAC unit current. The block benches at five crossings of process, supply, temperature and passives are recorded in doc/crossings.rst, and every row holds there. The model's long records (gain against level and temperature, 1,000 calibrations) are in doc/model.rst and doc/logic.rst.
+### CPU time
+
+CPU_TIME_PARAGRAPH
 
 ## Use
 
@@ -65,20 +102,23 @@ Longer runs stay outside CI and their records are committed:
 
 | command | what it runs | record |
 |---|---|---|
-| `make mismatch` | the cal bench over 40 fixed-seed mismatch samples at tt and 20 at each of slow_cold and fast_hot | doc/mismatch.rst |
-| `make crossings` | every block bench and the compression bench at five crossings of process, supply, temperature and passives | doc/crossings.rst |
+| `make mismatch` | the cal bench over 40 fixed-seed mismatch samples at tt and 20 at each of slow_cold and fast_hot, in both modes | doc/mismatch.rst, doc/mismatch_records.rst |
+| `make crossings` | every block bench, the amplifier's among them, and the compression bench in both modes at five crossings of process, supply, temperature and passives | doc/crossings.rst |
 | `make model-calibration` | hamix_cal on the real-number model over 1,000 mixer and comparator offsets drawn with a fixed seed | doc/records/model_calibration.csv, summarised in doc/logic.rst |
 | `make gds` | the core's layout, build/gds/hamix_core.gds | |
 | `make plots` | the gain, compression and cal benches at tt, then doc/plots.py, which draws the datasheet's curves from them, the committed records and the GDS | doc/*.png |
 | `make flow` | hamix_cal through the stock OpenROAD flow into build/flow, the script that the flow bench runs | doc/flow.rst |
 | `make model-compression` | the model bench's block simulations at tt (bench model_blocks in model/hamix_records.toml, outside CI), then the model from 0.1 to 300 mV at the gates | doc/records/model_compression.csv, doc/records/model_compression_point.csv |
-| `make model-temperature` | the block simulations and the model at every 5 C from -40 to 85 C at tt | doc/records/model_temperature.csv |
+| `make model-temperature` | the model bench, the model beside the transistors, at nine temperatures from -40 to 85 C at tt | doc/records/model_temperature.csv |
+| `make model-intermodulation` | two tones 1 MHz apart on the model over level, and on the transistors at one level | doc/records/model_intermodulation.csv, doc/records/model_intermodulation_point.csv |
+| `make model-parameters` | the model bench at tt, slow_cold and fast_hot, whose parameters the logic bench and the model calibration record read | doc/records/model_parameters.csv |
+| `make comparator-thresholds` | the comparator bench over 10 fixed-seed mismatch samples at tt, slow_cold and fast_hot, whose thresholds the logic bench and the model calibration record draw from | doc/records/comparator_thresholds.csv |
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
 
-In the run named under Results both configurations end SIGNOFF PASS. hamix_core has zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix meets every binding row and every project row, and its three planted faults are caught: the LON coupling capacitor on the LOGP line (a circuit slip, caught by cg_typical), the bias reference device drawn twice as wide (a circuit slip that halves the tails and takes the model's gain to 6.7 dB at fast_hot, caught by model_cg) and the calibration mean rounded down (a logic slip, caught by logic_failures). The LO rejection stretch row is printed as missed, and signoff/pending lists it.
+In the CI run named under CPU time both configurations end SIGNOFF PASS. hamix_core has zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix meets every binding row and every project row in both modes, and its five planted faults are caught: the LON coupling capacitor on the LOGP line (a circuit slip, caught by cg_typical), the bias reference device drawn twice as wide (a circuit slip that halves the tails, caught by model_cg), the transconductor's factor of 2 dropped in the model alone (caught by model_cg_error), the calibration mean rounded down (a logic slip, caught by logic_failures) and the comparator's select decode inverted (a circuit slip in the amplifier mode's parts, caught by select_errors). The two LO rejection stretch rows are printed as missed, and signoff/pending lists them with the blocks that are not drawn yet and the second band, which is not built yet.
 
 ## Design
 
@@ -103,7 +143,7 @@ The two transconductor sources each sit on their own sink of half the core curre
     Gm = gm / (1 + (gm + gmb) Rdeg / 2)
     CG = (2 / pi) Gm RL L
 
-where L gathers the losses that the equation leaves out: the IF pole of RL against the 0.5 pF load and the node's own capacitance (about 0.3 dB at 2 MHz), the RF current that the quad source nodes shunt at 433.92 MHz, and the finite slope of the sinusoidal LO. The terms below were read from the operating point of the noise bench's circuit on the schematic at each corner (a scratch copy of that deck with the device parameters printed, not committed), and CG is the gain bench on the extracted core.
+where L gathers the losses that the equation leaves out: the IF pole of RL against the 0.5 pF load, the amplifier's input and the node's own capacitance (about 0.3 dB at 2 MHz), the RF current that the quad source nodes shunt at 433.92 MHz, and the finite slope of the sinusoidal LO. The terms below were read from the operating point of the noise bench's circuit on the schematic at each corner (a scratch copy of that deck with the device parameters printed, not committed), and CG is the gain bench on the extracted core.
 
 | term | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -114,10 +154,18 @@ where L gathers the losses that the equation leaves out: the IF pole of RL again
 | (gm + gmb) Rdeg / 2 | 0.59 | 0.76 | 0.45 |
 | Gm | 0.207 mS | 0.213 mS | 0.201 mS |
 | (2 / pi) Gm RL | 14.4 dB | 15.8 dB | 12.8 dB |
-| CG, gain bench | 12.56 dB | 13.73 dB | 11.21 dB |
-| L | -1.87 dB | -2.06 dB | -1.63 dB |
+| CG, gain bench in the default mode | 12.50 dB | 13.66 dB | 11.17 dB |
+| L | -1.94 dB | -2.13 dB | -1.65 dB |
 
 Gm follows gm with a sensitivity of 1 / (1 + (gm + gmb) Rdeg / 2), 0.57 to 0.69 over the corners, so the gain follows the pair's gm at about two-thirds of its full sensitivity. The corners move gm by -11% to +14% and both resistors together by -14% to +13%. Gm itself moves by only 3%, so the gain spread of about 2.5 dB comes mostly from RL. A larger Rdeg would cut the gm sensitivity further, but the same gain would then need a larger RL, and the load drop of 0.57 V already takes the headroom budget. This trade is kept.
+
+### IF amplifier
+
+hamix_ifamp uses the core's technique without the quad: an nfet_01v8 pair in weak inversion at 7 uA a side, each source on a tail sink copied from the core's tail finger on VBN, a 2.5 kOhm res_high_po Rdeg2 between the sources and 29 kOhm res_high_po loads RL2. Its gain is
+
+    A = gm RL2 / (1 + (gm + gmb) Rdeg2 / 2)
+
+about 3.6 (11.2 dB) at 2 MHz at tt into 0.5 pF, with (gm + gmb) Rdeg2 / 2 near 0.25, so it follows the pair's gm at about four-fifths of its full sensitivity and the loads over the corners. It is DC-coupled to IFP/IFN, has no feedback or common-mode loop, and sits 0.21 V below VDD at its outputs. IFA_EN opens switches in the tails' drains, so the tail gates stay on VBN in both modes and a mode change barely moves the core's tails. RL2 against the 0.5 pF of the baseband sets the output time constant, at most 18.6 ns at slow_cold, within the 22 ns that lets a 64-code trim step settle to 1% before each decision. doc/ifamp.rst gives the sizes and the bench.
 
 ### Layout
 
@@ -146,7 +194,7 @@ layout/hamix_core.py draws the core with klayout.db from the kit's layers into a
 
 ## Calibration
 
-CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, because a static quad has another offset and a received carrier would be trimmed in as offset, and no sooner than 20 us after the supply and IREF are up, when the DAC reference has settled (13.5 to 14.3 us over the corners from a 1 us ramp). It stays high until CAL_DONE rises. CAL_DONE falls two or three clock periods after CAL_EN falls, while the code is held, and the controller must see CAL_DONE low before it raises CAL_EN again.
+CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, because a static quad has another offset and a received carrier would be trimmed in as offset, and no sooner than 20 us after the supply and IREF are up, when the DAC reference and, with IFA_EN high, the amplifier have settled (13.2 to 14.8 us over the corners from a 1 us ramp). It stays high until CAL_DONE rises. CAL_DONE falls two or three clock periods after CAL_EN falls, while the code is held, and the controller must see CAL_DONE low before it raises CAL_EN again.
 
 | CLK rising edge after CAL_EN | action |
 |---|---|
@@ -156,9 +204,9 @@ CAL_EN is a level. It may rise only once the LO runs and the RF input is quiet, 
 | 10 to 15 | pass B decisions, each inverted, and at edge 15 the mean code, rounded half up, is loaded and the comparator clock stops |
 | 16 | CAL_DONE rises, one period after the last code step |
 
-In the amplifier mode the comparator compares IFAP with IFAN, so the calibration nulls the offset at the amplifier's outputs, and the offset after trim is judged there and referred to IFP/IFN. The cal bench measures the amplifier's DC gain in the same run: the change of IFAP - IFAN over the change of IFP - IFN between the settled ends of the search's first two code windows, mid-scale and then a quarter or three quarters of the span, 16 codes or about 25 mV apart at IFP/IFN, each averaged over the 40 ns before the next code step. The offset at IFAP/IFAN after calibration divided by that gain is the figure of offset_after_trim_amplifier. IFA_EN reaches the logic through its own synchroniser, and a change of it clears CAL_DONE, because the code of the other mode is stale. The controller calibrates again after every mode change: it waits for the amplifier to settle (at most 1 us from IFA_EN), drops CAL_EN once CAL_DONE is low, and raises it again.
+In the amplifier mode the comparator compares IFAP with IFAN, so the calibration nulls the offset at the amplifier's outputs, and the offset after trim is judged there and referred to IFP/IFN. The cal bench measures the amplifier's DC gain in the same run: the change of IFAP - IFAN over the change of IFP - IFN between the settled ends of the search's first two code windows, mid-scale and then a quarter or three quarters of the span, 16 codes or about 25 mV apart at IFP/IFN, each averaged over the 40 ns before the next code step. The offset at IFAP/IFAN after calibration divided by that gain is the figure of offset_after_trim_amplifier. IFA_EN reaches the logic through its own synchroniser, and a change of it clears CAL_DONE, because the code of the other mode is stale. The controller calibrates again after every mode change: it waits for the amplifier to settle (at most 1 us from IFA_EN), drops CAL_EN once CAL_DONE is low, and raises it again. In the amplifier mode it stops CLK after CAL_DONE, so that the logic's clock stays out of the 90 uW.
 
-If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 6.59 uW with CLK left running at 4 MHz after calibration and 0.8 nW of leakage with CLK stopped (doc/flow.rst).
+If CAL_EN falls before CAL_DONE, the search still runs to its end and loads its code, and CAL_DONE rises only if the logic still sampled CAL_EN high two edges before the end. CLK may stop after CAL_DONE. The code is held in flops that need no clock, and the comparator clock is already gated off. CAL_DONE then stays high until the clock runs again and the synchroniser sees CAL_EN low, so a new calibration needs the clock. The power figure covers the transistors only. The logic is co-simulated and draws no supply current in ngspice. The OpenROAD flow gives its own power at tt as 8.42 uW with CLK left running at 4 MHz after calibration and 0.8 nW of leakage with CLK stopped; the leakage is 2.2 uW with the kit's hottest Liberty (ff, 100 C, 1.95 V), and doc/flow.rst gives every corner.
 
 ## Benches
 
