@@ -46,7 +46,7 @@ $(GDS): layout/hamix_core.py
 
 # datasheet plots from the gain, compression and cal benches at tt in the default mode, the committed records and the GDS
 # --at ifa_en=0 also holds the amplifier mode's rows to these runs, where they miss, so the exit status is not used;
-# a run that gave no figure fails here, and plots.py fails on a missing record
+# a run whose line holds no figure fails here, and plots.py fails on a missing record
 PLOT_RUNS := build/plots
 
 plots: setup $(COSIM) $(GDS)
@@ -54,7 +54,7 @@ plots: setup $(COSIM) $(GDS)
 	mkdir -p $(PLOT_RUNS)
 	for bench in gain compression cal; do \
 	  signoff sim signoff/hamix.toml $$bench --corner tt --samples 0 --at ifa_en=0 --out $(PLOT_RUNS)/$$bench > $(PLOT_RUNS)/$$bench.log 2>&1; \
-	  if grep -q "gave no value\|exited with" $(PLOT_RUNS)/$$bench.log; then tail -20 $(PLOT_RUNS)/$$bench.log; exit 1; fi; \
+	  grep -q "^$$bench tt ifa_en=0.0: [a-z_0-9]*=" $(PLOT_RUNS)/$$bench.log || { tail -20 $(PLOT_RUNS)/$$bench.log; exit 1; }; \
 	done
 	$(PYTHON_EXE) doc/plots.py $(PLOT_RUNS) $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc
 

@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The three sign-off corners move process, supply, temperature and the passives together. The specification's ranges also allow their crossings, where the IF common mode, the headroom and the trim span reach values that no sign-off corner shows. Each block bench (bias, core, comparator and trim DAC) and the compression bench of the whole mixer are therefore run once at five crossings, outside CI.
+The three sign-off corners move process, supply, temperature and the passives together. The specification's ranges also allow their crossings, where the IF common mode, the headroom and the trim span reach values that no sign-off corner shows. Each block bench (bias, core, comparator, trim DAC and IF amplifier) and the compression bench of the whole mixer are therefore run once at five crossings, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -40,14 +40,16 @@ The three sign-off corners move process, supply, temperature and the passives to
 Running
 -------
 
-``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses. The tables below were made by ``make crossings``, in about 5 minutes on 8 cores, before the trim DAC's unit current was raised by 1.2%. The bias and trim DAC benches were then run again at the five crossings with the same settings, and their tables are from those runs. The comparator and core benches do not hold the DAC's sink, and the compression bench holds the DAC at code 32, where the change moves the IF by 0.01 mV. The core is the extracted layout in every bench that holds it, as in sign-off.
+``make crossings`` runs every bench in CROSSING_BENCHES at all five corners with ``signoff sim`` on crossings/hamix_crossings.toml. That configuration includes signoff/hamix.toml and adds the five corners, so the benches and rows are those of sign-off, and a row that asks for the amplifier mode runs in that mode too. It is kept outside signoff/, because CI runs every configuration there. A bench with CROSSING_SAMPLES_bench set in the Makefile runs that many mismatch samples at each corner, and its rows without samples run without mismatch. Each bench leaves its log in build/crossings/BENCH.log and its tables in build/crossings/BENCH/spec/. The target exits non-zero when any row misses.
 
-The corner list replaces the corners of every row, so a row that bounds the typical corner alone is judged at the crossings too. Such a row (trimdac_span) is printed there and does not apply.
+The tables below come from one run of ``make crossings`` on the sources of the README's results, which took about 8 minutes. As in sign-off, the core is its extraction from the layout in every bench that holds it, and the bias, the LO network, the trim DAC, the comparator and the IF amplifier are their schematics.
+
+The corner list replaces the corners of every row, so a row that bounds the typical corner alone is judged at the crossings too. Such rows (trimdac_span and ifamp_current) are printed there and do not apply; both are printed as missed in this run. Every other row is met at every crossing.
 
 Comparator
 ----------
 
-Four mismatch samples at each corner. The offsets are the input differences at which the decision changes, with SWAP low and high. The residual is the magnitude of half their sum, which is what the two-pass calibration leaves. The decision time is from the clock edge to the output at 0.1 mV past the threshold. Both rows are met at every crossing.
+Four mismatch samples at each corner in each mode. The offsets are the input differences at which the decision changes, with SWAP low and high, in the default mode. The residual is the magnitude of half their sum, which is what the two-pass calibration leaves. The decision time is from the clock edge to the output at 0.1 mV past the threshold. The rest current is the differential current that the idle comparator draws from its selected inputs. In the amplifier mode the comparator reads INAP/INAN behind the amplifier's loads, at 1.380 to 1.453 V, and its thresholds lie between -8.62 and 8.67 mV.
 
 .. list-table::
    :header-rows: 1
@@ -58,43 +60,67 @@ Four mismatch samples at each corner. The offsets are the input differences at w
      - offset, SWAP high
      - swap residual
      - decision
+     - rest current
+     - swap residual, amplifier mode
+     - decision, amplifier mode
+     - rest current, amplifier mode
    * - ff_85c_1v62_res_high
-     - 0.939 V
-     - -8.43 to 1.75 mV
-     - -1.78 to 8.43 mV
-     - 0.024 mV
+     - 0.941 V
+     - -4.02 to 2.63 mV
+     - -2.70 to 4.07 mV
+     - 0.034 mV
      - 6.4 ns
+     - 2.69 nA
+     - 0.064 mV
+     - 5.6 ns
+     - 0.46 nA
    * - ff_85c_1v62_res_low
-     - 1.110 V
-     - -8.61 to 1.46 mV
-     - -1.49 to 8.61 mV
-     - 0.016 mV
-     - 5.9 ns
+     - 1.111 V
+     - -4.79 to 3.01 mV
+     - -3.04 to 4.83 mV
+     - 0.021 mV
+     - 5.7 ns
+     - 2.46 nA
+     - 0.052 mV
+     - 5.8 ns
+     - 1.79 nA
    * - ss_m40c_1v62_res_low
      - 1.146 V
-     - -8.42 to 1.54 mV
-     - -1.64 to 8.42 mV
-     - 0.068 mV
-     - 7.3 ns
+     - -3.76 to 2.74 mV
+     - -2.87 to 3.87 mV
+     - 0.064 mV
+     - 7.2 ns
+     - below 0.001 nA
+     - 0.117 mV
+     - 6.4 ns
+     - below 0.001 nA
    * - ss_85c_1v62_res_high
      - 0.947 V
-     - -8.37 to 1.66 mV
-     - -1.74 to 8.36 mV
+     - -3.55 to 2.67 mV
+     - -2.76 to 3.64 mV
      - 0.045 mV
-     - 9.5 ns
+     - 9.4 ns
+     - 0.072 nA
+     - 0.075 mV
+     - 7.9 ns
+     - 0.004 nA
    * - ss_85c_1v62_res_low
      - 1.116 V
-     - -8.48 to 1.46 mV
-     - -1.50 to 8.47 mV
-     - 0.030 mV
-     - 8.6 ns
+     - -4.11 to 2.91 mV
+     - -2.98 to 4.16 mV
+     - 0.033 mV
+     - 8.5 ns
+     - 0.066 nA
+     - 0.061 mV
+     - 8.3 ns
+     - 0.017 nA
 
-The residual and decision columns give the worst of the four samples, against the rows' 0.75 mV and 25 ns.
+The residual, decision and rest current columns give the worst of the four samples. All six rows are met at every crossing in both modes. The largest residual is 0.117 mV, in the amplifier mode at ss_m40c_1v62_res_low, against 0.75 mV; the slowest decision is 9.4 ns, in the default mode at ss_85c_1v62_res_high, against 25 ns; and the largest rest current is 2.69 nA, in the default mode at ff_85c_1v62_res_high, against 10 nA, which is 0.11 mV across the core's 40 kOhm loads. The rest current is leakage through the select gates that are off, so it is largest with fast transistors at 85 C and below 0.001 nA at -40 C.
 
 Trim DAC
 --------
 
-The figures are without mismatch, except one column that gives the worst of four mismatch samples. The step is the mean LSB at the differential IF, the span half the differential shift from code 0 to code 63. They come from the trim DAC bench at the crossings, run as ``make crossings`` runs it, after the DAC unit current was raised by 1.2% (see the note on the trim span at low resistors).
+The figures are without mismatch, except one column that gives the worst of four mismatch samples. The step is the mean LSB at the differential IF, the span half the differential shift from code 0 to code 63.
 
 .. list-table::
    :header-rows: 1
@@ -136,12 +162,12 @@ The figures are without mismatch, except one column that gives the worst of four
      - 0.236 LSB
      - 0.0011 LSB
 
-The step error row (at most 0.5 LSB) is met at every crossing, and so is the span row at every corner (at least 40.8 mV), with 41.15 mV at ss_m40c_1v62_res_low and 40.94 to 41.51 mV over its four samples. Before the unit current was raised, that crossing gave 40.60 mV and missed the row. The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 41.1 to 58.6 mV, or -14% to +22% of the specification's 48 mV. At low resistors and -40 C the span holds the worst mixer offset before trim and the worst comparator threshold of the mismatch records (16.5 mV and 10.1 mV) with 14 mV to spare. At ff, 85 C, 1.62 V with high resistors the step is 1.86 mV, so the one step that the after-trim offset budget allows for grows from 1.58 mV to 1.86 mV there.
+The step error row (at most 0.5 LSB) is met at every crossing, with 0.335 LSB at worst, and so is the span row at every corner (at least 40.8 mV), with 41.15 mV at ss_m40c_1v62_res_low and 40.94 to 41.51 mV over its four samples. That crossing gave 40.60 mV and missed the row before the DAC's unit current was raised by 1.2% (see the note on the trim span at low resistors and -40 C). The unit current comes from IREF and the span follows the load resistance, which at low resistors and -40 C is 18% below nominal, since the temperature coefficient of res_high_po adds to the corner. Over the crossings the span runs from 41.1 to 58.6 mV, or -14% to +22% of the specification's 48 mV, so the typical span row (45.6 to 50.4 mV) is printed as missed at all five and does not apply. At low resistors and -40 C the span holds the worst mixer offset before trim and the worst comparator threshold of the mismatch records (16.5 mV and 6.3 mV) with 18 mV to spare. At ff, 85 C, 1.62 V with high resistors the step is 1.86 mV, so the one step that the after-trim offset budget allows for grows from 1.58 mV to 1.86 mV there.
 
 Bias
 ----
 
-The bias bench gives the operating point with the core, the trim DAC and the LO network as loads, without mismatch, after the DAC unit current was raised by 1.2%. The DAC unit row (19.16 to 19.94 nA) is met at every crossing, with 19.86 nA at most.
+The bias bench gives the operating point with the core, the trim DAC and the LO network as loads, without mismatch. The DAC unit row (19.16 to 19.94 nA) is met at every crossing, with 19.86 nA at most, at ff_85c_1v62_res_low.
 
 .. list-table::
    :header-rows: 1
@@ -228,10 +254,120 @@ The core bench gives the conversion gain of the extracted core alone, with the b
      - 11.09 dB
      - 50.3 dB
 
+IF amplifier
+------------
+
+The IF amplifier bench drives the amplifier's inputs as the core drives IFP/IFN, at input common modes of 0.93 V and 1.48 V, the ends that its rows ask for, without mismatch. The gain is at 2 MHz into 0.5 pF from a 4 mV tone, the compression is the peak differential input at which that gain has fallen by 1 dB, and the noise is referred to the input at 2 MHz with the source loads' share taken out. The current is the supply current with IFA_EN high, the off current that with IFA_EN low, and the enable settling the time from IFA_EN rising until the tail current stays within 1% of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input common mode
+     - gain
+     - time constant
+     - input 1 dB compression
+     - noise
+     - current
+     - off current
+     - enable settling
+   * - ff_85c_1v62_res_high
+     - 0.93 V
+     - 11.38 dB
+     - 19.9 ns
+     - 106.2 mV
+     - 27.8 nV/rtHz
+     - 14.52 uA
+     - 0.069 nA
+     - 600 ns
+   * - ff_85c_1v62_res_high
+     - 1.48 V
+     - 11.69 dB
+     - 19.8 ns
+     - 105.0 mV
+     - 27.3 nV/rtHz
+     - 14.84 uA
+     - 0.089 nA
+     - 617 ns
+   * - ff_85c_1v62_res_low
+     - 0.93 V
+     - 9.73 dB
+     - 14.6 ns
+     - 99.1 mV
+     - 27.3 nV/rtHz
+     - 15.10 uA
+     - 0.069 nA
+     - 586 ns
+   * - ff_85c_1v62_res_low
+     - 1.48 V
+     - 10.07 dB
+     - 14.6 ns
+     - 97.8 mV
+     - 26.8 nV/rtHz
+     - 15.43 uA
+     - 0.089 nA
+     - 599 ns
+   * - ss_m40c_1v62_res_low
+     - 0.93 V
+     - 10.79 dB
+     - 13.6 ns
+     - 78.4 mV
+     - 20.6 nV/rtHz
+     - 14.09 uA
+     - 0.006 nA
+     - 466 ns
+   * - ss_m40c_1v62_res_low
+     - 1.48 V
+     - 11.09 dB
+     - 13.6 ns
+     - 78.0 mV
+     - 20.4 nV/rtHz
+     - 14.50 uA
+     - 0.007 nA
+     - 484 ns
+   * - ss_85c_1v62_res_high
+     - 0.93 V
+     - 11.23 dB
+     - 19.6 ns
+     - 105.8 mV
+     - 27.9 nV/rtHz
+     - 14.44 uA
+     - 0.042 nA
+     - 598 ns
+   * - ss_85c_1v62_res_high
+     - 1.48 V
+     - 11.56 dB
+     - 19.5 ns
+     - 104.3 mV
+     - 27.4 nV/rtHz
+     - 14.78 uA
+     - 0.044 nA
+     - 617 ns
+   * - ss_85c_1v62_res_low
+     - 0.93 V
+     - 9.64 dB
+     - 14.4 ns
+     - 99.1 mV
+     - 27.3 nV/rtHz
+     - 15.18 uA
+     - 0.042 nA
+     - 580 ns
+   * - ss_85c_1v62_res_low
+     - 1.48 V
+     - 10.01 dB
+     - 14.3 ns
+     - 97.5 mV
+     - 26.8 nV/rtHz
+     - 15.55 uA
+     - 0.044 nA
+     - 594 ns
+
+The gain, time constant, compression, noise, off current and enable settling rows are met at every crossing at both input common modes. The least margins are in the gain, 9.64 dB at ss_85c_1v62_res_low and 0.93 V against at least 9 dB, and in the compression, 78.0 mV at ss_m40c_1v62_res_low and 1.48 V against at least 75 mV. The gain is lowest at low resistors and 85 C, and the compression at -40 C. The time constant reaches 19.9 ns against 22 ns at high resistors, the noise 27.9 nV/rtHz against 30 nV/rtHz, the off current 0.089 nA against 10 nA and the enable settling 617 ns against 1000 ns. The current row (at most 15.2 uA) bounds tt alone and does not apply here; it is printed as missed at 15.43 uA at ff_85c_1v62_res_low and 15.55 uA at ss_85c_1v62_res_low, both at 1.48 V. At 1.62 V that current takes 25.2 uW, under the 27.4 uW at 1.8 V on which the row rests. At 1.62 V the bias bench puts the IF common mode at 0.93 to 1.15 V, so the runs at 1.48 V lie above what the mixer gives the amplifier at these crossings.
+
 Compression
 -----------
 
-The compression bench runs the whole mixer at six input levels, without mismatch, and prints the least quad VDS at the LO peak and the least pair VDS at the LO crossing at 30 mV input. The ip1db row (at least 30 mV) is met at every crossing.
+The compression bench runs the whole mixer without mismatch, at six input levels in the default mode and at eight in the amplifier mode, which adds two small levels for the cascade. It resets the circuit before each level, so that the calibration logic starts afresh at code 32, and fails a run in which any level leaves code 32; every level held code 32 at every crossing. It prints the gain at 1 mV and the input 1 dB compression of the mixer at IFP/IFN, in the amplifier mode also those of the cascade at IFAP/IFAN, all referred to the peak differential input at the gates, and the least quad VDS at the LO peak and the least pair VDS at the LO crossing at 30 mV input.
 
 .. list-table::
    :header-rows: 1
@@ -241,30 +377,62 @@ The compression bench runs the whole mixer at six input levels, without mismatch
      - input 1 dB compression
      - least quad VDS
      - least pair VDS
+     - input 1 dB compression at IFP/IFN, amplifier mode
+     - cascade gain at 1 mV
+     - cascade input 1 dB compression
+     - least quad VDS, amplifier mode
+     - least pair VDS, amplifier mode
    * - ff_85c_1v62_res_high
-     - 12.24 dB
-     - 94.1 mV
-     - 160 mV
+     - 12.17 dB
+     - 99.3 mV
+     - 188 mV
      - 324 mV
+     - 93.7 mV
+     - 23.88 dB
+     - 22.8 mV
+     - 173 mV
+     - 325 mV
    * - ff_85c_1v62_res_low
-     - 11.17 dB
-     - 121.9 mV
-     - 462 mV
+     - 11.12 dB
+     - 124.0 mV
+     - 485 mV
      - 259 mV
+     - 119.9 mV
+     - 21.21 dB
+     - 24.1 mV
+     - 470 mV
+     - 260 mV
    * - ss_m40c_1v62_res_low
-     - 12.49 dB
-     - 100.8 mV
-     - 540 mV
+     - 12.45 dB
+     - 102.4 mV
+     - 560 mV
      - 235 mV
+     - 103.9 mV
+     - 23.59 dB
+     - 16.9 mV
+     - 541 mV
+     - 236 mV
    * - ss_85c_1v62_res_high
-     - 12.15 dB
-     - 106.1 mV
-     - 198 mV
+     - 12.08 dB
+     - 108.5 mV
+     - 225 mV
+     - 310 mV
+     - 103.9 mV
+     - 23.68 dB
+     - 23.8 mV
+     - 206 mV
      - 310 mV
    * - ss_85c_1v62_res_low
-     - 11.02 dB
-     - 122.8 mV
-     - 481 mV
-     - 251 mV
+     - 10.98 dB
+     - 125.0 mV
+     - 502 mV
+     - 252 mV
+     - 127.0 mV
+     - 21.02 dB
+     - 25.7 mV
+     - 484 mV
+     - 252 mV
 
-Fast transistors at 85 C and 1.62 V with high resistors is the headroom case of the architecture, with the largest load drop and the lowest IF common mode (0.93 V). There the quad keeps 160 mV at the LO peak with 30 mV input, below the 200 mV floor of the architecture's headroom table, and the pair keeps 324 mV at the LO crossing, far above its floor. The quad still switches and the input compresses by 1 dB only at 94 mV, three times the specification's 30 mV, so no change was made. The smallest pair VDS, 235 mV at slow transistors, -40 C and low resistors, stays above the 200 mV floor.
+The three rows (ip1db, ip1db_amplifier and ip1db_cascade) are met at every crossing. The mixer's compression (at least 30 mV) is least at ff_85c_1v62_res_high, with 99.3 mV in the default mode and 93.7 mV in the amplifier mode. The cascade's (at least 15 mV) is least at ss_m40c_1v62_res_low, with 16.9 mV, the least margin of the bench. There the mixer's gain to IFP/IFN in the amplifier mode is highest (12.71 dB) and the amplifier's own compression lowest, and 16.9 mV at the gates puts about 73 mV on the amplifier's inputs, close to its own 78 mV, so the amplifier sets the cascade's compression.
+
+Fast transistors at 85 C and 1.62 V with high resistors is the headroom case of the architecture, with the largest load drop and the lowest IF common mode (0.93 V). There the quad keeps 188 mV at the LO peak with 30 mV input in the default mode and 173 mV in the amplifier mode, below the 200 mV floor of the architecture's headroom table, and the pair keeps 324 mV at the LO crossing, far above its floor. The amplifier mode lowers the least quad VDS by 15 to 19 mV at every crossing. The quad still switches, and the mixer compresses by 1 dB only at 99 mV and 94 mV there, more than three times the specification's 30 mV, so no change was made. With slow transistors at the same supply, temperature and resistors the quad keeps 225 mV and 206 mV. The smallest pair VDS, 235 mV at slow transistors, -40 C and low resistors, stays above the 200 mV floor in both modes.

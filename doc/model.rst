@@ -257,12 +257,12 @@ Any ngspice error, a log line that reports one, a missing record or figure, a fi
      - as above
      - fitted gate and IF tones
 
-By the times of its files in the sign-off run, the bench took about 80 s at each corner in the default mode and 86 to 93 s in the amplifier mode, of which the gain transient took about 30 s.
+By the times of its files in the CI run, the bench took about 80 s at each corner in the default mode and 86 to 93 s in the amplifier mode, of which the gain transient took about 30 s.
 
 Results
 -------
 
-From the model bench in the clean-clone sign-off run named in the README's results (``signoff run signoff/hamix.toml``), without mismatch. In the amplifier mode at slow_cold that run stopped at the former settling test of the IF step, which judged the spread of the record's last 5% and so counted the LO ripple left in it as drift. That column comes from ``signoff sim signoff/hamix.toml model --corner slow_cold --at ifa_en=1`` on the same sources with the present test. The test only accepts or refuses a record, so the default mode's figures do not move with it. cg_db comes from the model, transistor_cg_db from the gain transient with the extracted core and the other blocks as schematics, and every parameter from the block simulations on the same netlist.
+From the model bench in the clean-clone CI run named in the README's results, without mismatch. cg_db comes from the model, transistor_cg_db from the gain transient with the extracted core and the other blocks as schematics, and every parameter from the block simulations on the same netlist.
 
 .. list-table:: Default mode
    :header-rows: 1
@@ -518,7 +518,7 @@ Long records
 
 The records are in the model records folder with their generator (see Model records). ``make model-compression`` and ``make model-intermodulation`` run the model alone, with its parameters from the model bench's block simulations at tt (``signoff sim model/hamix_records.toml model_blocks --corner tt``). ``make model-temperature`` runs the model bench itself, the gain transient included, in the default mode at tt and 1.8 V at -40, -25, -10, 5, 20, 35, 50, 65 and 85 C (``signoff sim signoff/hamix.toml model --corner tt --at ifa_en=0 --at temp=...``). The three records were made on the present sources, with the amplifier's input on IFP/IFN.
 
-``make model-compression`` sweeps the input from 0.1 mV to 300 mV peak differential at the gates. The model's gain is 13.01 dB at 0.1 mV, falls by 0.07 dB at 30 mV, and its input 1 dB compression point is 107.7 mV. The compression bench in the sign-off run gives 117.5 mV on the transistors at tt. The model holds no headroom limit, so its compression comes from the transconductor's law alone.
+``make model-compression`` sweeps the input from 0.1 mV to 300 mV peak differential at the gates. The model's gain is 13.01 dB at 0.1 mV, falls by 0.07 dB at 30 mV, and its input 1 dB compression point is 107.7 mV. The compression bench in the CI run gives 117.5 mV on the transistors at tt. The model holds no headroom limit, so its compression comes from the transconductor's law alone.
 
 ``make model-intermodulation`` puts two tones 1 MHz apart (IF at 2 and 3 MHz) on the model at 1 to 70 mV per tone at the gates. Its third-order products rise by 3 dB for each dB of level, and its input intercept stays between 319 and 323 mV. The gain bench with 48 mV per tone at the source gives 30.4 mV per tone at the gates, and the model runs again at that level:
 
@@ -551,7 +551,7 @@ The model's tone is 0.48 dB and its products 1.82 dB above the transistors', so 
 Planted faults
 --------------
 
-Two faults in tests/faults/ are aimed at the model's rows. bias_reference_wide draws the bias reference device twice as wide, W = 18.8 um in place of 9.4 um, so every mirror from IREF runs at about half its current; it is aimed at model_cg. model_pair_factor_dropped takes the transconductor's differential current as I x in place of 2 I x, in the model alone, so the model loses 6 dB; it is aimed at model_cg_error. The figures below are from the fault check of the same sign-off run, which runs the default mode at the three corners.
+Two faults in tests/faults/ are aimed at the model's rows. bias_reference_wide draws the bias reference device twice as wide, W = 18.8 um in place of 9.4 um, so every mirror from IREF runs at about half its current; it is aimed at model_cg. model_pair_factor_dropped takes the transconductor's differential current as I x in place of 2 I x, in the model alone, so the model loses 6 dB; it is aimed at model_cg_error. The figures below are from the fault check of the same CI run, which runs the default mode at the three corners.
 
 .. list-table::
    :header-rows: 1
