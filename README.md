@@ -15,13 +15,14 @@ hamix is a microwatt double-balanced Gilbert-cell downconversion mixer on SKY130
 
 ## Results
 
-Every figure below comes from one clean-clone sign-off run, `signoff run signoff/hamix.toml` on commit e695450 after `make all`, which leaves its tables in build/signoff/hamix/spec/; the one exception is the model in the amplifier mode at slow_cold, which failed there on a settling test of the model bench's IF step and is taken from `signoff sim signoff/hamix.toml model --corner slow_cold --at ifa_en=1` after the test was repaired (the default mode's figures do not move with that repair). The clean-clone run of `.ci/run` named under CPU time gave the same value in every row. The least VDS figures, the offset before calibration, the amplifier's gain in the cal runs and the model's gains come from the same runs' logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC, the comparator and the IF amplifier are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because five of the six blocks are not drawn. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d10b76e, with an empty HOME, which runs `signoff run` on both configurations and leaves its tables in build/signoff/hamix/spec/ and build/signoff/hamix_core/spec/. The later commits change documents, plots and the plots target only. The least VDS figures, the offset before calibration, the amplifier's gain in the cal runs and the model's gains come from the same run's logs. The Gilbert core is simulated from its Magic extraction (capacitance only) in every bench that holds it. The bias, the LO network, the trim DAC, the comparator and the IF amplifier are simulated from their schematics with junction areas and estimated wire loads, and the calibration logic is co-simulated through d_cosim and Verilator. signoff words such rows "met on the schematic", because five of the six blocks are not drawn. The model's gain comes from the real-number model with its parameters from block simulations at the same corner, and the logic's rows from Icarus and the OpenROAD flow. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and fast_hot (ff, 1.98 V, 85 C, low resistors and capacitors). The datasheet, doc/datasheet.rst, gives the same figures as minimum, typical and maximum.
 
 ### Default mode
 
 | row | limit | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | conversion gain at 1 mV, whole mixer, extracted core | at least 10 dB at tt, 8 dB at every corner | 12.50 dB | 13.66 dB | 11.17 dB | gain |
+| conversion gain at 1 mV, extracted core alone (core_cg, hamix_core) | at least 8 dB | 12.63 dB | 13.78 dB | 11.28 dB | core |
 | conversion gain at 1 mV, model (model_cg, project) | at least 8 dB | 13.01 dB | 14.32 dB | 11.48 dB | model |
 | model against transistors, magnitude | at most 1 dB | 0.51 dB | 0.66 dB | 0.31 dB | model |
 | input 1 dB compression, peak differential at the gates | at least 30 mV | 117.5 mV | 107.4 mV | 124.5 mV | compression |
@@ -85,7 +86,30 @@ The cal bench over fixed-seed mismatch samples in both modes is recorded in doc/
 
 ### CPU time
 
-CPU_TIME_PARAGRAPH
+The run above took 21 min 52 s of wall time on 8 cores and 137 CPU-minutes in all (8143 s user, 85 s system), measured with `/usr/bin/time` around `.ci/run`, against the 180 CPU-minutes allowed. An earlier clean-clone `signoff run signoff/hamix.toml` on commit e695450, with the same benches, gave the same value in every row that both measured.
+
+The table gives each bench's time in that run, summed over its runs from the times of the files in each run folder, so it is wall time per run with 8 runs in parallel, close to CPU time since each ngspice run has one thread. The logic and flow benches have no mode; the amplifier's own bench runs at two input common modes.
+
+| bench | mode | runs | minutes |
+|---|---|---|---|
+| cal | default | 33 (3 corners and 10 samples at each) | 49.8 |
+| cal | amplifier | 8 (3 corners and 5 samples at tt) | 11.5 |
+| compression | default | 3 | 8.2 |
+| compression | amplifier | 3 | 10.8 |
+| comp | default | 30 (10 samples at each corner) | 9.6 |
+| comp | amplifier | 30 | 8.9 |
+| gain | default | 13 (3 corners and 10 samples at tt) | 6.7 |
+| gain | amplifier | 13 | 6.0 |
+| model | default | 3 | 4.1 |
+| model | amplifier | 3 | 4.3 |
+| logic | | 1 | 4.7 |
+| flow | | 1 | 3.5 |
+| trimdac | default | 33 | 1.1 |
+| ifamp | | 6 | 0.5 |
+| select, startup, noise, bias | both | 21 | 0.4 |
+| all benches | | | 130.2 |
+
+The five faults of hamix took 249 s of wall time more, and the drawn core's configuration, the unit tests and the build the rest. A cal run costs about 1.5 minutes here, against about 3.9 minutes in the CI run of release 1. Run alone at tt it went from 93 s to 63 s when its step was coarsened to 60 ps, where no figure moved by more than 0.01 dB or 0.15 mV.
 
 ## Use
 
@@ -118,7 +142,7 @@ Longer runs stay outside CI and their records are committed:
 
 The project's sign-off is the `signoff` command, a tool that the project needs and does not contain. It judges the benches against the locked limits, committed copies of the specification's limits: signoff/hamix.limits.toml for the whole mixer (configuration signoff/hamix.toml, kind models) and signoff/hamix_core.limits.toml for the drawn core (configuration signoff/hamix_core.toml, kind analog, with DRC, LVS and the core bench on the extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. That list holds every row not yet met and every part of the specification not built yet.
 
-In the CI run named under CPU time both configurations end SIGNOFF PASS. hamix_core has zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix meets every binding row and every project row in both modes, and its five planted faults are caught: the LON coupling capacitor on the LOGP line (a circuit slip, caught by cg_typical), the bias reference device drawn twice as wide (a circuit slip that halves the tails, caught by model_cg), the transconductor's factor of 2 dropped in the model alone (caught by model_cg_error), the calibration mean rounded down (a logic slip, caught by logic_failures) and the comparator's select decode inverted (a circuit slip in the amplifier mode's parts, caught by select_errors). The two LO rejection stretch rows are printed as missed, and signoff/pending lists them with the blocks that are not drawn yet and the second band, which is not built yet.
+In the CI run named under Results both configurations end SIGNOFF PASS. hamix_core has zero DRC errors in the kit's KLayout deck and in Magic, an LVS match, core_cg met on the extraction at the three corners, and its layout fault (one quad gate finger on the LOGN line) caught by LVS. hamix meets every binding row and every project row in both modes, and its five planted faults are caught: the LON coupling capacitor on the LOGP line (a circuit slip, caught by cg_typical), the bias reference device drawn twice as wide (a circuit slip that halves the tails, caught by model_cg), the transconductor's factor of 2 dropped in the model alone (caught by model_cg_error), the calibration mean rounded down (a logic slip, caught by logic_failures) and the comparator's select decode inverted (a circuit slip in the amplifier mode's parts, caught by select_errors). The two LO rejection stretch rows are printed as missed, and signoff/pending lists them with the blocks that are not drawn yet and the second band, which is not built yet.
 
 ## Design
 
