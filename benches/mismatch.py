@@ -240,7 +240,6 @@ def table(records):
 def main(arguments):
     if len(arguments) == 5 and arguments[0] == "collect":
         _, folder, corner, mode, path = arguments
-        check_mode(mode)
         records = collect(folder, corner, mode)
         existing = read_records(path) if os.path.isfile(path) else []
         kept = [record for record in existing if (record["corner"], record["mode"]) != (corner, mode)]

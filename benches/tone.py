@@ -188,13 +188,7 @@ def read_lines(path):
 
 
 def read_words(path):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: no such file")
-    with open(path) as handle:
-        words = handle.read().split()
-    if not words:
-        raise MeasurementError(f"{path}: empty")
-    return words
+    return [word for line in read_lines(path) for word in line.split()]
 
 
 if __name__ == "__main__":

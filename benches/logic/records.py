@@ -8,6 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import degenerated_transconductance  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COMPARATOR_SAMPLES = 10
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -113,12 +116,10 @@ def collect_model(folder):
 
 
 def amplifier_gain(values):
-    """The amplifier's DC gain, the slope of its law at zero input: 2 I Rload / (2 I / gm + (1 + gmb / gm) I Rdeg)."""
-    current = values["amplifier_current_ua"]
-    slope_v = 2.0 * current / values["amplifier_gm_us"]
-    degeneration_v = ((1.0 + values["amplifier_gmb_us"] / values["amplifier_gm_us"]) * current
-                      * values["amplifier_degeneration_kohm"] * 1e-3)
-    return 2.0 * current * values["amplifier_load_kohm"] * 1e-3 / (slope_v + degeneration_v)
+    """The amplifier's DC gain, the slope of its law at zero input: the degenerated transconductance times the load."""
+    transconductance = degenerated_transconductance(1e-6 * values["amplifier_gm_us"], 1e-6 * values["amplifier_gmb_us"],
+                                                    1e3 * values["amplifier_degeneration_kohm"], 0.0, 0.0)
+    return transconductance * 1e3 * values["amplifier_load_kohm"]
 
 
 def collect_comparator(folder):
