@@ -86,7 +86,7 @@ The cal bench over fixed-seed mismatch samples in both modes is recorded in doc/
 
 ### CPU time
 
-The run above took 21 min 52 s of wall time on 8 cores and 137 CPU-minutes in all (8143 s user, 85 s system), measured with `/usr/bin/time` around `.ci/run`, against the 180 CPU-minutes allowed. A second clean-clone run of `.ci/run`, on commit f260079 with these documents, gave the same value in every row of values.csv and took 20 min 25 s and 133 CPU-minutes. An earlier clean-clone `signoff run signoff/hamix.toml` on commit e695450, with the same benches, gave the same value in every row that both measured.
+The run above took 21 min 52 s of wall time on 8 cores and 137 CPU-minutes in all (8143 s user, 85 s system), measured with `/usr/bin/time` around `.ci/run`, against the 180 CPU-minutes allowed. A second clean-clone run of `.ci/run`, on commit f260079 with these documents, gave the same value in every row of values.csv and took 20 min 25 s and 133 CPU-minutes. A third, on commit 9f0a5ff after a refactoring of three measurement scripts that changes no figure, gave the same values again and took 19 min 42 s and 128 CPU-minutes. An earlier clean-clone `signoff run signoff/hamix.toml` on commit e695450, with the same benches, gave the same value in every row that both measured.
 
 The table gives each bench's time in that run, summed over its runs from the times of the files in each run folder, so it is wall time per run with 8 runs in parallel, close to CPU time since each ngspice run has one thread. The logic and flow benches have no mode; the amplifier's own bench runs at two input common modes.
 
